@@ -1,0 +1,41 @@
+* enable: EN low from 150 us to 200 us, one copy of the IP in each range
+.include ../cells/vildualref.spice
+
+vdd AVDD 0 {vdd}
+ven ENS 0 pwl(0 0 1u 0 1.01u {vdd} 150u {vdd} 150.01u 0 200u 0 200.01u {vdd})
+ren ENS EN 1k
+
+vrange600 RANGE600S 0 0
+rrange600 RANGE600S RANGE600 1k
+vdd600 AVDD AVDD600 0
+xdut600 AVDD600 0 EN RANGE600 VREF600 vildualref
+xload600 VREF600 0 cap_cmim w=81.6u l=81.6u
+
+vrange1000 RANGE1000S 0 {vdd}
+rrange1000 RANGE1000S RANGE1000 1k
+vdd1000 AVDD AVDD1000 0
+xdut1000 AVDD1000 0 EN RANGE1000 VREF1000 vildualref
+xload1000 VREF1000 0 cap_cmim w=81.6u l=81.6u
+
+.tran 10n 320u
+
+.control
+set num_threads=1
+run
+meas tran off_600 avg i(vdd600) from=180u to=200u
+meas tran off_1000 avg i(vdd1000) from=180u to=200u
+meas tran stage1_600 avg v(xdut600.xloops.STAGE1) from=180u to=200u
+meas tran stage1_1000 avg v(xdut1000.xloops.STAGE1) from=180u to=200u
+meas tran peak_600 max v(VREF600) from=200u to=320u
+meas tran peak_1000 max v(VREF1000) from=200u to=320u
+meas tran final_600 avg v(VREF600) from=300u to=320u
+meas tran final_1000 avg v(VREF1000) from=300u to=320u
+let idd_off_600_na = off_600 * 1e9
+let idd_off_1000_na = off_1000 * 1e9
+let stage1_off_600_mv = stage1_600 * 1e3
+let stage1_off_1000_mv = stage1_1000 * 1e3
+let overshoot_600_mv = (peak_600 - final_600) * 1e3
+let overshoot_1000_mv = (peak_1000 - final_1000) * 1e3
+print idd_off_600_na idd_off_1000_na stage1_off_600_mv stage1_off_1000_mv overshoot_600_mv overshoot_1000_mv
+.endc
+.end

@@ -1,0 +1,33 @@
+* psrr: rejection of AVDD ripple at VREF, both ranges
+.include ../cells/vildualref.spice
+
+vdd AVDD 0 dc {vdd} ac 1
+ven ENS 0 {vdd}
+ren ENS EN 1k
+vrange RANGES 0 0
+rrange RANGES RANGE 1k
+xdut AVDD 0 EN RANGE VREF vildualref
+xload VREF 0 cap_cmim w=81.6u l=81.6u
+
+.control
+set num_threads=1
+op
+let supply = v(AVDD)
+ac dec 20 100 1meg
+meas ac gain_600_10k find vdb(VREF) at=10k
+meas ac gain_600_1k find vdb(VREF) at=1k
+meas ac gate_600_10k find vm(xdut.xloops.GATE) at=10k
+alter vrange dc = supply
+ac dec 20 100 1meg
+meas ac gain_1000_10k find vdb(VREF) at=10k
+meas ac gain_1000_1k find vdb(VREF) at=1k
+meas ac gate_1000_10k find vm(xdut.xloops.GATE) at=10k
+let psrr_600_10k_db = -gain_600_10k
+let psrr_600_1k_db = -gain_600_1k
+let psrr_1000_10k_db = -gain_1000_10k
+let psrr_1000_1k_db = -gain_1000_1k
+let gate_ripple_600_10k = gate_600_10k
+let gate_ripple_1000_10k = gate_1000_10k
+print psrr_600_10k_db psrr_1000_10k_db psrr_600_1k_db psrr_1000_1k_db gate_ripple_600_10k gate_ripple_1000_10k
+.endc
+.end

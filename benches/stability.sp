@@ -1,0 +1,56 @@
+* stability: loop gain of the core loop and of the buffer in each range
+.include ../cells/vildualref.spice
+
+vdd AVDD 0 {vdd}
+ven ENS 0 {vdd}
+ren ENS EN 1k
+
+* 600 mV copy, with the core loop and the buffer loop probed
+rrange600 0 RANGE600 1k
+xrange600 AVDD 0 EN RANGE600 buffer_600_x buffer_600_y core_x core_y vildualref_loops
+xload600 buffer_600_x 0 cap_cmim w=81.6u l=81.6u
+vloop_buffer_600 buffer_600_y buffer_600_x dc 0 ac 0
+iloop_buffer_600 0 buffer_600_x dc 0 ac 0
+vloop_core core_y core_x dc 0 ac 0
+iloop_core 0 core_x dc 0 ac 0
+
+* 1000 mV copy, buffer loop probed
+rrange1000 AVDD RANGE1000 1k
+xrange1000 AVDD 0 EN RANGE1000 buffer_1000_x buffer_1000_y STAGE2_1000 STAGE2_1000 vildualref_loops
+xload1000 buffer_1000_x 0 cap_cmim w=81.6u l=81.6u
+vloop_buffer_1000 buffer_1000_y buffer_1000_x dc 0 ac 0
+iloop_buffer_1000 0 buffer_1000_x dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+
+alter @vloop_core[acmag]=1
+ac dec 20 1 1g
+wrdata loop_core_v.dat v(core_x) v(core_y) i(vloop_core)
+alter @vloop_core[acmag]=0
+alter @iloop_core[acmag]=1
+ac dec 20 1 1g
+wrdata loop_core_i.dat v(core_x) v(core_y) i(vloop_core)
+alter @iloop_core[acmag]=0
+
+alter @vloop_buffer_600[acmag]=1
+ac dec 20 1 1g
+wrdata loop_buffer_600_v.dat v(buffer_600_x) v(buffer_600_y) i(vloop_buffer_600)
+alter @vloop_buffer_600[acmag]=0
+alter @iloop_buffer_600[acmag]=1
+ac dec 20 1 1g
+wrdata loop_buffer_600_i.dat v(buffer_600_x) v(buffer_600_y) i(vloop_buffer_600)
+alter @iloop_buffer_600[acmag]=0
+
+alter @vloop_buffer_1000[acmag]=1
+ac dec 20 1 1g
+wrdata loop_buffer_1000_v.dat v(buffer_1000_x) v(buffer_1000_y) i(vloop_buffer_1000)
+alter @vloop_buffer_1000[acmag]=0
+alter @iloop_buffer_1000[acmag]=1
+ac dec 20 1 1g
+wrdata loop_buffer_1000_i.dat v(buffer_1000_x) v(buffer_1000_y) i(vloop_buffer_1000)
+.endc
+.end

@@ -1,0 +1,21 @@
+* toggle: RANGE 0 to 1 at 150 us and back at 250 us
+.include ../cells/vildualref.spice
+
+vdd AVDD 0 {vdd}
+ven ENS 0 pwl(0 0 1u 0 1.01u {vdd})
+ren ENS EN 1k
+vrange RANGES 0 pwl(0 0 150u 0 150.01u {vdd} 250u {vdd} 250.01u 0)
+rrange RANGES RANGE 1k
+xdut AVDD 0 EN RANGE VREF vildualref
+xload VREF 0 cap_cmim w=81.6u l=81.6u
+
+.tran 10n 350u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata toggle.dat v(VREF)
+.endc
+.end

@@ -1,0 +1,27 @@
+* vref: VREF and AVDD current in both ranges
+.include ../cells/vildualref.spice
+
+vdd AVDD 0 {vdd}
+ven ENS 0 pwl(0 0 1u 0 1.01u {vdd})
+ren ENS EN 1k
+vrange RANGES 0 pwl(0 0 120u 0 120.01u {vdd})
+rrange RANGES RANGE 1k
+xdut AVDD 0 EN RANGE VREF vildualref
+xload VREF 0 cap_cmim w=81.6u l=81.6u
+
+.tran 20n 240u
+
+.control
+set num_threads=1
+run
+meas tran vref_600 avg v(VREF) from=100u to=120u
+meas tran idd_600 avg i(vdd) from=100u to=120u
+meas tran vref_1000 avg v(VREF) from=220u to=240u
+meas tran idd_1000 avg i(vdd) from=220u to=240u
+let vref_600_mv = vref_600 * 1e3
+let vref_1000_mv = vref_1000 * 1e3
+let idd_600_ua = -idd_600 * 1e6
+let idd_1000_ua = -idd_1000 * 1e6
+print vref_600_mv vref_1000_mv idd_600_ua idd_1000_ua
+.endc
+.end

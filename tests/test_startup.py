@@ -1,0 +1,115 @@
+"""Start-up time on synthetic transients."""
+
+import math
+
+import pytest
+
+from conftest import sample, write_table
+
+STEP = 0.5e-6
+RUN = 300e-6
+FINALS = {"600": 0.6, "1000": 1.0}
+
+
+def exponential_edge(initial, final, ramp_end, settle, band=0.01):
+    """An edge from initial at ramp_end that enters final +/- band at ramp_end + settle."""
+    tau = settle / math.log(abs(initial - final) / (band * final))
+
+    def trace(t):
+        if t <= ramp_end:
+            return initial * t / ramp_end if ramp_end else initial
+        return final + (initial - final) * math.exp(-(t - ramp_end) / tau)
+    return trace
+
+
+def piecewise(points):
+    def trace(t):
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= t <= t1:
+                return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+        return points[-1][1]
+    return trace
+
+
+def write_run(folder, traces, run=RUN):
+    for range_mv, trace in traces.items():
+        times, volts = sample(trace, 0.0, run, STEP)
+        write_table(folder / f"startup_{range_mv}.dat", ("time", times), [("v(vref)", volts)])
+
+
+def settled(range_mv, settle, ramp_end=10e-6, initial=0.0):
+    return exponential_edge(initial, FINALS[range_mv], ramp_end, settle)
+
+
+@pytest.mark.parametrize("settle", [95e-6, 105e-6])
+@pytest.mark.parametrize("range_mv", ["600", "1000"])
+@pytest.mark.parametrize("direction", ["rising", "falling"])
+def test_exponential_edge(tmp_path, measure, settle, range_mv, direction):
+    initial = 0.0 if direction == "rising" else 1.5 * FINALS[range_mv]
+    other = "1000" if range_mv == "600" else "600"
+    write_run(tmp_path, {range_mv: settled(range_mv, settle, initial=initial),
+                         other: settled(other, 50e-6)})
+    status, figures, _, _ = measure("startup", tmp_path, "--ramp-end", 10e-6)
+    assert status == 0
+    assert figures[f"startup_{range_mv}_us"] == pytest.approx(settle * 1e6, abs=1.0)
+    assert figures[f"startup_{other}_us"] == pytest.approx(50.0, abs=1.0)
+    assert figures[f"vref_{range_mv}_300us_mv"] == pytest.approx(FINALS[range_mv] * 1e3, abs=0.01)
+
+
+@pytest.mark.parametrize("settle_600, settle_1000", [(40e-6, 120e-6), (120e-6, 40e-6)])
+def test_each_range_under_its_own_name(tmp_path, measure, settle_600, settle_1000):
+    write_run(tmp_path, {"600": settled("600", settle_600), "1000": settled("1000", settle_1000)})
+    status, figures, _, _ = measure("startup", tmp_path, "--ramp-end", 10e-6)
+    assert status == 0
+    assert figures["startup_600_us"] == pytest.approx(settle_600 * 1e6, abs=1.0)
+    assert figures["startup_1000_us"] == pytest.approx(settle_1000 * 1e6, abs=1.0)
+    assert figures["vref_600_300us_mv"] == pytest.approx(600.0, abs=0.1)
+    assert figures["vref_1000_300us_mv"] == pytest.approx(1000.0, abs=0.1)
+
+
+@pytest.mark.parametrize("stuck_range, stuck_level", [("600", 0.3), ("1000", 0.5)])
+def test_stuck_core_reads_run_length(tmp_path, measure, stuck_range, stuck_level):
+    good = "1000" if stuck_range == "600" else "600"
+    write_run(tmp_path, {stuck_range: exponential_edge(0.0, stuck_level, 10e-6, 20e-6),
+                         good: settled(good, 30e-6)})
+    status, figures, _, _ = measure("startup", tmp_path, "--ramp-end", 10e-6)
+    assert status == 0
+    assert figures[f"startup_{stuck_range}_us"] == pytest.approx(290.0, abs=0.01)
+    assert figures[f"startup_{stuck_range}_us"] > 100.0
+    assert figures[f"vref_{stuck_range}_300us_mv"] == pytest.approx(stuck_level * 1e3, abs=0.01)
+    assert figures[f"startup_{good}_us"] == pytest.approx(30.0, abs=1.0)
+
+
+def test_last_entry_counts(tmp_path, measure):
+    # in band from 20 us, out again at 60 us, back in for good at 150 us
+    trace = piecewise([(0.0, 0.0), (20e-6, 0.6), (60e-6, 0.6), (80e-6, 0.66),
+                       (150e-6, 0.606), (160e-6, 0.6), (RUN, 0.6)])
+    write_run(tmp_path, {"600": trace, "1000": piecewise([(0.0, 1.0), (RUN, 1.0)])})
+    status, figures, _, _ = measure("startup", tmp_path, "--ramp-end", 0)
+    assert status == 0
+    assert figures["startup_600_us"] == pytest.approx(150.0, abs=1.0)
+    assert figures["startup_1000_us"] == 0.0
+
+
+def test_in_band_from_ramp_end(tmp_path, measure):
+    trace = piecewise([(0.0, 0.0), (10e-6, 0.6), (RUN, 0.6)])
+    write_run(tmp_path, {"600": trace, "1000": settled("1000", 20e-6)})
+    status, figures, _, _ = measure("startup", tmp_path, "--ramp-end", 10e-6)
+    assert status == 0
+    assert figures["startup_600_us"] == 0.0
+    assert figures["startup_1000_us"] == pytest.approx(20.0, abs=1.0)
+
+
+def test_run_must_end_at_300us(tmp_path, measure):
+    write_run(tmp_path, {"600": settled("600", 40e-6), "1000": settled("1000", 40e-6)}, run=250e-6)
+    status, figures, _, error = measure("startup", tmp_path, "--ramp-end", 10e-6)
+    assert status == 1
+    assert figures == {}
+    assert "300 us" in error
+
+
+def test_ramp_end_after_run(tmp_path, measure):
+    write_run(tmp_path, {"600": settled("600", 40e-6), "1000": settled("1000", 40e-6)})
+    status, figures, _, _ = measure("startup", tmp_path, "--ramp-end", 400e-6)
+    assert status == 1
+    assert figures == {}
