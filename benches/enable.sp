@@ -28,14 +28,12 @@ meas tran stage1_600 avg v(xdut600.xloops.STAGE1) from=180u to=200u
 meas tran stage1_1000 avg v(xdut1000.xloops.STAGE1) from=180u to=200u
 meas tran peak_600 max v(VREF600) from=200u to=320u
 meas tran peak_1000 max v(VREF1000) from=200u to=320u
-meas tran final_600 avg v(VREF600) from=300u to=320u
-meas tran final_1000 avg v(VREF1000) from=300u to=320u
 let idd_off_600_na = off_600 * 1e9
 let idd_off_1000_na = off_1000 * 1e9
 let stage1_off_600_mv = stage1_600 * 1e3
 let stage1_off_1000_mv = stage1_1000 * 1e3
-let overshoot_600_mv = (peak_600 - final_600) * 1e3
-let overshoot_1000_mv = (peak_1000 - final_1000) * 1e3
-print idd_off_600_na idd_off_1000_na stage1_off_600_mv stage1_off_1000_mv overshoot_600_mv overshoot_1000_mv
+let vref_peak_600_mv = peak_600 * 1e3
+let vref_peak_1000_mv = peak_1000 * 1e3
+print idd_off_600_na idd_off_1000_na stage1_off_600_mv stage1_off_1000_mv vref_peak_600_mv vref_peak_1000_mv
 .endc
 .end

@@ -13,21 +13,23 @@ xload VREF 0 cap_cmim w=81.6u l=81.6u
 set num_threads=1
 op
 let supply = v(AVDD)
+set supply = $&supply
+
 ac dec 20 100 1meg
 meas ac gain_600_10k find vdb(VREF) at=10k
 meas ac gain_600_1k find vdb(VREF) at=1k
-meas ac gate_600_10k find vm(xdut.xloops.GATE) at=10k
-alter vrange dc = supply
+meas ac gate_ripple_600_10k find vm(xdut.xloops.GATE) at=10k
+let psrr_600_10k_db = -gain_600_10k
+let psrr_600_1k_db = -gain_600_1k
+print psrr_600_10k_db psrr_600_1k_db
+
+alter vrange dc = $supply
 ac dec 20 100 1meg
 meas ac gain_1000_10k find vdb(VREF) at=10k
 meas ac gain_1000_1k find vdb(VREF) at=1k
-meas ac gate_1000_10k find vm(xdut.xloops.GATE) at=10k
-let psrr_600_10k_db = -gain_600_10k
-let psrr_600_1k_db = -gain_600_1k
+meas ac gate_ripple_1000_10k find vm(xdut.xloops.GATE) at=10k
 let psrr_1000_10k_db = -gain_1000_10k
 let psrr_1000_1k_db = -gain_1000_1k
-let gate_ripple_600_10k = gate_600_10k
-let gate_ripple_1000_10k = gate_1000_10k
-print psrr_600_10k_db psrr_1000_10k_db psrr_600_1k_db psrr_1000_1k_db gate_ripple_600_10k gate_ripple_1000_10k
+print psrr_1000_10k_db psrr_1000_1k_db
 .endc
 .end

@@ -20,8 +20,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata startup_600.dat v(VREF600)
-wrdata startup_1000.dat v(VREF1000)
+let vref = v(VREF600)
+wrdata startup_600.dat vref
+let vref = v(VREF1000)
+wrdata startup_1000.dat vref
 
 * kick release, taken where the kick's gate falls through 0.4 V for the last time
 let split_600 = v(xdut600.xloops.VA) - v(xdut600.xloops.xcore.VB)

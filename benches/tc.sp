@@ -15,9 +15,10 @@ set wr_singlescale
 set wr_vecnames
 op
 let supply = v(AVDD)
+set supply = $&supply
 dc temp -40 105 5
 wrdata tc_600.dat v(VREF)
-alter vrange dc = supply
+alter vrange dc = $supply
 dc temp -40 105 5
 wrdata tc_1000.dat v(VREF)
 .endc
