@@ -27,6 +27,12 @@ set wr_singlescale
 set wr_vecnames
 op
 
+* tail headroom of both amplifiers, VSD - VDSAT
+let amp_tail_margin_v = abs(@n.xrange600.xamp.xmt.nsg13_hv_pmos[vds]) - abs(@n.xrange600.xamp.xmt.nsg13_hv_pmos[vdss])
+let buffer_tail_600_margin_v = abs(@n.xrange600.xbuf.xtail.nsg13_hv_pmos[vds]) - abs(@n.xrange600.xbuf.xtail.nsg13_hv_pmos[vdss])
+let buffer_tail_1000_margin_v = abs(@n.xrange1000.xbuf.xtail.nsg13_hv_pmos[vds]) - abs(@n.xrange1000.xbuf.xtail.nsg13_hv_pmos[vdss])
+print amp_tail_margin_v buffer_tail_600_margin_v buffer_tail_1000_margin_v
+
 alter @vloop_core[acmag]=1
 ac dec 20 1 1g
 wrdata loop_core_v.dat v(core_x) v(core_y) i(vloop_core)

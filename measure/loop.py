@@ -128,6 +128,36 @@ def margin(name, frequencies, gains):
     return 180.0 + phase, 10 ** log_unity
 
 
+def gain_margin(name, frequencies, gains):
+    """Gain margin in dB above the unity-gain frequency.
+
+    It is read at every point where the phase of T passes -180 degrees (or
+    -540, and so on), and the smallest is kept. A loop whose phase never gets
+    there within the sweep is read where its phase comes closest. That also
+    catches a loop whose T levels off at a negative real value above its
+    crossing, as an inner positive loop makes it do.
+    """
+    magnitudes = [abs(gain) for gain in gains]
+    phases = unwrapped_phase(gains)
+    crossing = next((index for index, value in enumerate(magnitudes) if value <= 1), None)
+    if crossing is None:
+        raise MeasureError(f"loop {name}: |T| stays above 1 up to {frequencies[-1]:g} Hz")
+    margins = []
+    for index in range(max(crossing, 1), len(gains)):
+        before, after = phases[index - 1] + 180.0, phases[index] + 180.0
+        for turn in range(-3, 1):
+            level = 360.0 * turn
+            if (before - level) * (after - level) <= 0 and before != after:
+                share = (level - before) / (after - before)
+                magnitude = magnitudes[index - 1] ** (1 - share) * magnitudes[index] ** share
+                margins.append(-20 * math.log10(max(magnitude, 1e-300)))
+    if margins:
+        return min(margins)
+    closest = min(range(crossing, len(gains)),
+                  key=lambda index: abs((phases[index] + 180.0 + 180.0) % 360.0 - 180.0))
+    return -20 * math.log10(max(magnitudes[closest], 1e-300))
+
+
 def measure(folder, names):
     figures = []
     for name in names:
@@ -136,5 +166,6 @@ def measure(folder, names):
         frequencies, driven_x, driven_y, injected_current = read_runs(folder, name)
         gains = loop_gain(name, frequencies, driven_x, driven_y, injected_current)
         phase_margin, unity = margin(name, frequencies, gains)
-        figures += [(f"pm_{name}_deg", phase_margin), (f"ugf_{name}_hz", unity)]
+        figures += [(f"pm_{name}_deg", phase_margin), (f"ugf_{name}_hz", unity),
+                    (f"gm_{name}_db", gain_margin(name, frequencies, gains))]
     return figures, []

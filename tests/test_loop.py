@@ -127,7 +127,7 @@ def test_each_loop_under_its_own_name(tmp_path, measure, order):
     status, figures, _, _ = measure("loop", tmp_path, *order)
     assert status == 0
     assert list(figures) == [f"{kind}_{name}_{unit}" for name in order
-                             for kind, unit in (("pm", "deg"), ("ugf", "hz"))]
+                             for kind, unit in (("pm", "deg"), ("ugf", "hz"), ("gm", "db"))]
     for name, pole2 in poles.items():
         assert figures[f"pm_{name}_deg"] == pytest.approx(analytic_margin(1000, 1e3, pole2)[0], abs=0.2)
 
@@ -225,3 +225,69 @@ def test_loop_names_checked(tmp_path, measure, name):
     status, figures, _, _ = measure("loop", tmp_path, name)
     assert status == 1
     assert figures == {}
+
+
+# gain margin
+
+def three_pole(dc_gain, pole1, pole2):
+    return lambda f: dc_gain / (1 + 1j * f / pole1) / (1 + 1j * f / pole2) ** 2
+
+
+def analytic_gain_margin(gain, low=1.0, high=1e9):
+    # phase of the three-pole loop falls monotonically, so bisect for -180
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if math.degrees(cmath.phase(gain(middle))) < 0 and gain(middle).imag < 0:
+            low = middle
+        else:
+            high = middle
+    return -20 * math.log10(abs(gain(low)))
+
+
+@pytest.mark.parametrize("pole2", [3e5, 1e5])
+def test_three_pole_gain_margin(tmp_path, measure, pole2):
+    gain = three_pole(100, 1e2, pole2)
+    write_loop(tmp_path, "core", gain)
+    status, figures, _, _ = measure("loop", tmp_path, "core")
+    assert status == 0
+    assert figures["gm_core_db"] == pytest.approx(analytic_gain_margin(gain), abs=0.2)
+
+
+def levelled(floor):
+    # a main loop of one pole plus an inner positive loop: T = wu / (j f) - P
+    return lambda f: 1e5 / (1j * f + 1e5 / 1e4) - floor
+
+
+@pytest.mark.parametrize("floor", [0.3, 0.6])
+def test_inner_positive_loop_sets_gain_margin(tmp_path, measure, floor):
+    write_loop(tmp_path, "core", levelled(floor))
+    status, figures, _, _ = measure("loop", tmp_path, "core")
+    assert status == 0
+    assert figures["gm_core_db"] == pytest.approx(-20 * math.log10(floor), abs=0.3)
+
+
+def two_dips(first_db, second_db):
+    # phase passes -180 twice above unity, with |T| at first_db and then second_db
+    crossings = [(5.0, first_db), (6.0, second_db)]
+
+    def gain(f):
+        level = math.log10(f)
+        magnitude = 10 ** (3 - level)
+        for centre, wanted in crossings:
+            if abs(level - centre) < 0.25:
+                magnitude = 10 ** (wanted / 20)
+        phase = -90 - 120 * max(0.0, min(1.0, (level - 4.5) / 0.5))
+        if level > 5.5:
+            phase = -210 + 60 * min(1.0, (level - 5.5) / 0.25)
+        if level > 5.75:
+            phase = -150 - 60 * min(1.0, (level - 5.75) / 0.25)
+        return magnitude * cmath.exp(1j * math.radians(phase))
+    return gain
+
+
+@pytest.mark.parametrize("first, second", [(-12.0, -20.0), (-20.0, -12.0)])
+def test_smallest_gain_margin_is_kept(tmp_path, measure, first, second):
+    write_loop(tmp_path, "core", two_dips(first, second))
+    status, figures, _, _ = measure("loop", tmp_path, "core")
+    assert status == 0
+    assert figures["gm_core_db"] == pytest.approx(min(-first, -second), abs=0.5)
