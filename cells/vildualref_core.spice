@@ -3,25 +3,24 @@
 
 * mirror legs A, B and OUT
 * equal L in all three so the loop corrects their output conductance together
-xmpa VA GATE AVDD AVDD sg13_hv_pmos w=100u l=4u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
-xmpb VB GATE AVDD AVDD sg13_hv_pmos w=100u l=4u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
-xmpo IOUT GATE AVDD AVDD sg13_hv_pmos w=100u l=4u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+xmpa VA GATE AVDD AVDD sg13_hv_pmos w=100u l=4u ng=10 as=22p ad=19p ps=124.4u pd=103.8u $ 400 um2, 4.8 uA leg
+xmpb VB GATE AVDD AVDD sg13_hv_pmos w=100u l=4u ng=10 as=22p ad=19p ps=124.4u pd=103.8u $ 400 um2, 4.8 uA leg
+xmpo IOUT GATE AVDD AVDD sg13_hv_pmos w=100u l=4u ng=10 as=22p ad=19p ps=124.4u pd=103.8u $ same as the legs it copies
 
 * CTAT legs
-xr1a VA AVSS AVSS rppd w=1u l=780u
-xr1b VB AVSS AVSS rppd w=1u l=780u
+xr1a VA AVSS AVSS rppd w=1u l=780u $ R1 = 7.5 R0, from the core TC sweep
+xr1b VB AVSS AVSS rppd w=1u l=780u $ R1 = 7.5 R0, from the core TC sweep
 
 * PTAT resistor
-xr0 VB VQ2 AVSS rppd w=1u l=103.8u
+xr0 VB VQ2 AVSS rppd w=1u l=103.8u $ 27 kOhm, 2 uA of PTAT current
 
 * input pair, own n-well on TAIL
-* 400 um2 per device keeps its VTH sigma near 0.23 mV
-xmia STAGE1 VA TAIL TAIL sg13_hv_pmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xmib LOADG VB TAIL TAIL sg13_hv_pmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmia STAGE1 VA TAIL TAIL sg13_hv_pmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 400 um2, 0.23 mV VTH sigma
+xmib LOADG VB TAIL TAIL sg13_hv_pmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 400 um2, 0.23 mV VTH sigma
 
-* NMOS load, 400 um2 each and moderately inverted
-xmla STAGE1 LOADG AVSS AVSS sg13_hv_nmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xmlb LOADG LOADG AVSS AVSS sg13_hv_nmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* NMOS load
+xmla STAGE1 LOADG AVSS AVSS sg13_hv_nmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 400 um2, moderate inversion
+xmlb LOADG LOADG AVSS AVSS sg13_hv_nmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 400 um2, moderate inversion
 
 * Q1, eight separate devices so each draws its own Is
 xq1_1 VA VA AVSS AVSS npn13G2

@@ -2,26 +2,26 @@
 .subckt vildualref_erramp AVDD AVSS GATE TAIL STAGE1 STAGE2 DRIVE EN ENB
 
 * tail
-xmt TAIL GATE AVDD AVDD sg13_hv_pmos w=100u l=4u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+xmt TAIL GATE AVDD AVDD sg13_hv_pmos w=100u l=4u ng=10 as=22p ad=19p ps=124.4u pd=103.8u $ one leg unit, 4.8 uA tail
 
-* second stage, a copy of the input-stage load so STAGE1 sits at LOADG
-xm2 STAGE2 STAGE1 AVSS AVSS sg13_hv_nmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xml2 STAGE2 GATE AVDD AVDD sg13_hv_pmos w=50u l=4u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
+* second stage
+xm2 STAGE2 STAGE1 AVSS AVSS sg13_hv_nmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ load copy, STAGE1 sits at LOADG
+xml2 STAGE2 GATE AVDD AVDD sg13_hv_pmos w=50u l=4u ng=5 as=11p ad=11p ps=62.2u pd=62.2u $ half a leg unit, 2.4 uA
 
 * Miller RC
-xcc STAGE1 CCZ cap_cmim w=40u l=40u
-xrz CCZ STAGE2 AVSS rppd w=1u l=385u
+xcc STAGE1 CCZ cap_cmim w=40u l=40u $ 2.4 pF, core crossover near 140 kHz
+xrz CCZ STAGE2 AVSS rppd w=1u l=385u $ 100 kOhm, above 1/gm of the second stage
 
 * GATE driver
 * The source resistor keeps the driver's gm/ID well below the second stage's,
 * because the second-stage load also hangs on GATE and closes a positive loop.
-xmgd GATE GATE AVDD AVDD sg13_hv_pmos w=100u l=4u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
-xmdrv GATE DRIVE DRVS AVSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xrdeg DRVS AVSS AVSS rppd w=1u l=600u
+xmgd GATE GATE AVDD AVDD sg13_hv_pmos w=100u l=4u ng=10 as=22p ad=19p ps=124.4u pd=103.8u $ one leg unit, sets GATE
+xmdrv GATE DRIVE DRVS AVSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ sinks the GATE diode current
+xrdeg DRVS AVSS AVSS rppd w=1u l=600u $ 154 kOhm, driver gm/ID near 1.1 /V
 
 * disable
-xmeg GATE EN AVDD AVDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmes1 STAGE1 ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmes2 STAGE2 ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmet TAIL ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmeg GATE EN AVDD AVDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ full-swing gate
+xmes1 STAGE1 ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ full-swing gate
+xmes2 STAGE2 ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ full-swing gate
+xmet TAIL ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ full-swing gate
 .ends vildualref_erramp

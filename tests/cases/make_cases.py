@@ -1,0 +1,55 @@
+"""Write the committed run folders under tests/cases/ (python3 tests/cases/make_cases.py)."""
+
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+
+from conftest import sample, write_table  # noqa: E402
+
+
+def piecewise(knots):
+    def level(t):
+        for (t0, v0), (t1, v1) in zip(knots, knots[1:]):
+            if t0 <= t <= t1:
+                return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+        return knots[-1][1]
+    return level
+
+
+def startup_folder(name, traces):
+    folder = HERE / name
+    folder.mkdir(exist_ok=True)
+    for range_mv, knots in traces.items():
+        times, volts = sample(piecewise(knots), 0.0, 300e-6, 1e-6)
+        write_table(folder / f"startup_{range_mv}.dat", ("time", times), [("v(vref)", volts)])
+    return folder
+
+
+def main():
+    settled = {"1000": [(0.0, 0.0), (20e-6, 1.0), (300e-6, 1.0)]}
+
+    # a core stuck at half current: 300 mV is within 1 % of itself
+    startup_folder("startup_stuck", {"600": [(0.0, 0.0), (20e-6, 0.3), (300e-6, 0.3)], **settled})
+
+    # in the band at 20 us, out again at 60 us, in for good at 150 us
+    startup_folder("startup_late", {"600": [(0.0, 0.0), (20e-6, 0.6), (50e-6, 0.6), (60e-6, 0.5),
+                                            (140e-6, 0.5), (150e-6, 0.6), (300e-6, 0.6)], **settled})
+
+    # damaged outputs of a good run
+    good = startup_folder("startup_truncated", {"600": [(0.0, 0.0), (20e-6, 0.6), (300e-6, 0.6)],
+                                                **settled})
+    text = (good / "startup_600.dat").read_text()
+    (good / "startup_600.dat").write_text(text[:len(text) * 3 // 5])
+    empty = startup_folder("startup_empty", {"1000": settled["1000"]})
+    (empty / "startup_600.dat").write_text("")
+    garbled = startup_folder("startup_garbled", {"600": [(0.0, 0.0), (20e-6, 0.6), (300e-6, 0.6)],
+                                                 **settled})
+    lines = (garbled / "startup_600.dat").read_text().splitlines(keepends=True)
+    lines[150] = lines[150].replace("e-0", "e-0x", 1)
+    (garbled / "startup_600.dat").write_text("".join(lines))
+
+
+if __name__ == "__main__":
+    main()
