@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= vref
 CORNER ?= tt
 
-.PHONY: typical sim test pytest signoff clean
+.PHONY: typical sim npn test pytest signoff clean
 
 # whole circuit at typical: VREF and AVDD current in both ranges
 typical:
@@ -13,6 +13,11 @@ typical:
 # one bench at one corner, for example: make sim BENCH=psrr CORNER=slow
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# one group of eight npn13G2 at the PTAT current, VBE against temperature
+npn:
+	cd benches/block && SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 \
+		ngspice -b npn_group.sp
 
 test: pytest signoff
 

@@ -20,8 +20,8 @@ netlists (one bench at one corner, tt, slow and fast) unless the row says otherw
      - R1/R0 of 10.6 assumes dVBE/dT of -1.9 mV/C. The kit's npn13G2 falls about
        1.5 mV/C at 0.25 uA, so VREF would rise by hundreds of ppm/C.
      - blocks tc and vref rows
-     - A group of eight npn13G2 at 2 uA was swept over temperature (-1.54 mV/C at
-       27 C), which gave R1/R0 near 8.6 as a start. The core's own sweep then set the
+     - A group of eight npn13G2 at 2 uA was swept over temperature (``make npn``:
+       -1.54 mV/C at 27 C), which gave R1/R0 of 8.57 as a start. The core's own sweep then set the
        drawn ratio at 780/103.8 (about 7.5), because the leg current itself rises with
        temperature.
      - tc bench at every corner and supply: worst box TC 11.7 ppm/C (tt), 14.3 (slow),

@@ -65,7 +65,9 @@ The tests (pytest on the measurement code, then `signoff run` on each configurat
 
     make test
 
-One bench at one corner while working: `make sim BENCH=psrr CORNER=slow`.
+One bench at one corner while working: `make sim BENCH=psrr CORNER=slow`. `make npn` sweeps
+one group of eight npn13G2 at the PTAT current over temperature and prints dVBE/dT, from
+which the first R1/R0 was taken.
 
 ## Tools
 
