@@ -7,15 +7,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
 from conftest import sample, write_table  # noqa: E402
-
-
-def piecewise(knots):
-    def level(t):
-        for (t0, v0), (t1, v1) in zip(knots, knots[1:]):
-            if t0 <= t <= t1:
-                return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
-        return knots[-1][1]
-    return level
+from test_startup import piecewise  # noqa: E402
 
 
 def startup_folder(name, traces):

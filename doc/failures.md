@@ -1,7 +1,9 @@
 # Design failures
 
 Each failure met while building the first cut of vildualref, with its cause and fix.
-All were found in ngspice runs of the schematic.
+All were found in ngspice runs of the schematic. The figures come from hand runs of
+scratch decks of the blocks and of `signoff sim` benches made while designing; the
+scratch decks are not kept, so those figures are a record, not a reproducible result.
 
 ## The start-up kick never let go
 
