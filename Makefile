@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= vref
 CORNER ?= tt
 
-.PHONY: typical sim npn test pytest signoff clean
+.PHONY: typical sim npn layout test pytest signoff mismatch sigma300 startup30 crossings clean
 
 # whole circuit at typical: VREF and AVDD current in both ranges
 typical:
@@ -19,13 +19,30 @@ npn:
 	cd benches/block && SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 \
 		ngspice -b npn_group.sp
 
-test: pytest signoff
+# core layout, drawn with the kit's PCells
+layout:
+	$(PYTHON_EXE) layout/vildualref_core.py build/gds/vildualref_core.gds
+
+test: pytest layout signoff
 
 pytest:
 	python3 -m pytest -q tests
 
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# long runs, recorded in doc/long_runs.md and not run in CI
+mismatch:
+	python3 benches/mismatch_split.py all mos hbt res
+
+sigma300:
+	signoff sim $(CONFIG) vref --corner tt --samples 300 -j 8 --out build/signoff/sigma300
+
+startup30:
+	signoff run sweeps/vildualref_startup30.toml -j 8 --out build/signoff/startup30
+
+crossings:
+	signoff run sweeps/vildualref_crossings.toml -j 8 --out build/signoff/crossings
 
 clean:
 	rm -rf build spec

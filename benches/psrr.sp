@@ -14,6 +14,9 @@ set num_threads=1
 op
 let supply = v(AVDD)
 set supply = $&supply
+let op_vref_600_mv = v(VREF) * 1e3
+let op_split_600_mv = (v(xdut.xloops.VA) - v(xdut.xloops.xcore.VB)) * 1e3
+print op_vref_600_mv op_split_600_mv
 
 ac dec 20 100 1meg
 meas ac gain_600_10k find vdb(VREF) at=10k
@@ -24,6 +27,11 @@ let psrr_600_1k_db = -gain_600_1k
 print psrr_600_10k_db psrr_600_1k_db
 
 alter vrange dc = $supply
+op
+let op_vref_1000_mv = v(VREF) * 1e3
+let op_split_1000_mv = (v(xdut.xloops.VA) - v(xdut.xloops.xcore.VB)) * 1e3
+print op_vref_1000_mv op_split_1000_mv
+
 ac dec 20 100 1meg
 meas ac gain_1000_10k find vdb(VREF) at=10k
 meas ac gain_1000_1k find vdb(VREF) at=1k

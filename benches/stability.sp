@@ -33,6 +33,13 @@ let buffer_tail_600_margin_v = abs(@n.xrange600.xbuf.xtail.nsg13_hv_pmos[vds]) -
 let buffer_tail_1000_margin_v = abs(@n.xrange1000.xbuf.xtail.nsg13_hv_pmos[vds]) - abs(@n.xrange1000.xbuf.xtail.nsg13_hv_pmos[vdss])
 print amp_tail_margin_v buffer_tail_600_margin_v buffer_tail_1000_margin_v
 
+* the point each loop is linearised around
+let op_vref_600_mv = v(buffer_600_x) * 1e3
+let op_vref_1000_mv = v(buffer_1000_x) * 1e3
+let op_split_600_mv = (v(xrange600.VA) - v(xrange600.xcore.VB)) * 1e3
+let op_split_1000_mv = (v(xrange1000.VA) - v(xrange1000.xcore.VB)) * 1e3
+print op_vref_600_mv op_vref_1000_mv op_split_600_mv op_split_1000_mv
+
 alter @vloop_core[acmag]=1
 ac dec 20 1 1g
 wrdata loop_core_v.dat v(core_x) v(core_y) i(vloop_core)

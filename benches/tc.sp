@@ -9,6 +9,9 @@ rrange RANGES RANGE 1k
 xdut AVDD 0 EN RANGE VREF vildualref
 xload VREF 0 cap_cmim w=81.6u l=81.6u
 
+* The sweep starts from scratch at -40 C; a 1 TOhm shunt on every node lets it converge.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -17,9 +20,14 @@ op
 let supply = v(AVDD)
 set supply = $&supply
 dc temp -40 105 5
-wrdata tc_600.dat v(VREF)
+let vref = v(VREF)
+let ptat = v(xdut.xloops.xcore.VB) - v(xdut.xloops.xcore.VQ2)
+wrdata tc_600.dat vref ptat
+
 alter vrange dc = $supply
 dc temp -40 105 5
-wrdata tc_1000.dat v(VREF)
+let vref = v(VREF)
+let ptat = v(xdut.xloops.xcore.VB) - v(xdut.xloops.xcore.VQ2)
+wrdata tc_1000.dat vref ptat
 .endc
 .end

@@ -16,6 +16,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata toggle.dat v(VREF)
+let vref = v(VREF)
+let ptat = v(xdut.xloops.xcore.VB) - v(xdut.xloops.xcore.VQ2)
+wrdata toggle.dat vref ptat
 .endc
 .end

@@ -21,12 +21,10 @@ xstart AVDD AVSS GATE VA EN_O ENB vildualref_startup
 xstr IOUT AVSS SEL RNG RNGB vildualref_string
 xbuf AVDD AVSS GATE SEL FB VREF EN_O ENB vildualref_buffer
 
-* estimated wire loads
+* estimated wire loads between blocks; the core's own come from its extraction
 xwgate GATE AVSS cparasitic c=80f
 xwiout IOUT AVSS cparasitic c=30f
 xwsel SEL AVSS cparasitic c=30f
-xwva VA AVSS cparasitic c=20f
-xwstage1 STAGE1 AVSS cparasitic c=20f
 xwen EN_O AVSS cparasitic c=40f
 xwenb ENB AVSS cparasitic c=40f
 xwrng RNG AVSS cparasitic c=20f

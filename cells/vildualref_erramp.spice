@@ -5,11 +5,11 @@
 xmt TAIL GATE AVDD AVDD sg13_hv_pmos w=100u l=4u ng=10 as=22p ad=19p ps=124.4u pd=103.8u $ one leg unit, 4.8 uA tail
 
 * second stage
-xm2 STAGE2 STAGE1 AVSS AVSS sg13_hv_nmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ load copy, STAGE1 sits at LOADG
+xm2 STAGE2 STAGE1 AVSS AVSS sg13_hv_nmos w=30u l=30u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u $ load copy, STAGE1 sits at LOADG
 xml2 STAGE2 GATE AVDD AVDD sg13_hv_pmos w=50u l=4u ng=5 as=11p ad=11p ps=62.2u pd=62.2u $ half a leg unit, 2.4 uA
 
 * Miller RC
-xcc STAGE1 CCZ cap_cmim w=40u l=40u $ 2.4 pF, core crossover near 140 kHz
+xcc STAGE1 CCZ cap_cmim w=80u l=80u $ 9.6 pF, core crossover near 60 kHz
 xrz CCZ STAGE2 AVSS rppd w=1u l=385u $ 100 kOhm, above 1/gm of the second stage
 
 * GATE driver

@@ -1,11 +1,4 @@
-"""Reader for the tables that ngspice writes with wrdata.
-
-Every deck sets `wr_singlescale` and `wr_vecnames` before its wrdata lines,
-so a file has one header line, one scale column and one column per real
-vector (two per complex vector, real then imaginary, both headed with the
-vector's name). A vector may sit in a subcircuit, so `v(xtop.vref)` is
-accepted where `v(vref)` is asked for.
-"""
+"""Reader for ngspice wrdata tables written with wr_singlescale and wr_vecnames."""
 
 import math
 import re

@@ -20,14 +20,16 @@ def good_run(folder, command):
         for range_mv, level in (("600", 0.6), ("1000", 1.0)):
             temperatures, volts = sample(lambda t: level + 2e-5 * (t - 27), -40.0, 105.0, 5.0)
             write_table(folder / f"tc_{range_mv}.dat", ("temp-sweep", temperatures),
-                        [("v(vref)", volts)])
+                        [("vref", volts), ("ptat", [0.054] * len(volts))])
     elif command == "startup":
         for range_mv, level in (("600", 0.6), ("1000", 1.0)):
             times, volts = sample(lambda t: level * (1 - math.exp(-t / 10e-6)), 0.0, 300e-6, 1e-6)
-            write_table(folder / f"startup_{range_mv}.dat", ("time", times), [("v(vref)", volts)])
+            write_table(folder / f"startup_{range_mv}.dat", ("time", times),
+                        [("vref", volts), ("ptat", [0.054] * len(volts))])
     elif command == "toggle":
         times, volts = sample(lambda t: 1.0 if 100e-6 < t <= 250e-6 else 0.6, 0.0, 400e-6, 1e-6)
-        write_table(folder / "toggle.dat", ("time", times), [("v(vref)", volts)])
+        write_table(folder / "toggle.dat", ("time", times),
+                    [("vref", volts), ("ptat", [0.054] * len(volts))])
     else:
         write_loop(folder, "core", two_pole(1000, 1e3, 1e6))
         write_loop(folder, "buffer_1000", two_pole(3000, 1e3, 2e6))
@@ -55,7 +57,12 @@ def replace_middle_line(text, change):
 def rename_vector(text):
     lines = text.splitlines(keepends=True)
     header = lines[0].split()
-    header[-1] = "v(vbg)" if header[-1].startswith("v(") else header[-1].replace("vloop", "vprobe")
+    if header[-1].startswith("v("):
+        header[-1] = "v(vbg)"
+    elif "vloop" in header[-1]:
+        header[-1] = header[-1].replace("vloop", "vprobe")
+    else:
+        header[-1] = "vbe"
     return " ".join(header) + "\n" + "".join(lines[1:])
 
 

@@ -9,6 +9,7 @@ from conftest import sample, write_table
 STEP = 0.5e-6
 RUN = 300e-6
 FINALS = {"600": 0.6, "1000": 1.0}
+RUNNING = 0.054
 
 
 def exponential_edge(initial, final, ramp_end, settle, band=0.01):
@@ -31,10 +32,13 @@ def piecewise(points):
     return trace
 
 
-def write_run(folder, traces, run=RUN):
+def write_run(folder, traces, run=RUN, ptats=None):
+    ptats = ptats or {}
     for range_mv, trace in traces.items():
         times, volts = sample(trace, 0.0, run, STEP)
-        write_table(folder / f"startup_{range_mv}.dat", ("time", times), [("v(vref)", volts)])
+        _, ptat = sample(ptats.get(range_mv, lambda t: RUNNING), 0.0, run, STEP)
+        write_table(folder / f"startup_{range_mv}.dat", ("time", times),
+                    [("vref", volts), ("ptat", ptat)])
 
 
 def settled(range_mv, settle, ramp_end=10e-6, initial=0.0):
@@ -67,17 +71,30 @@ def test_each_range_under_its_own_name(tmp_path, measure, settle_600, settle_100
     assert figures["vref_1000_300us_mv"] == pytest.approx(1000.0, abs=0.1)
 
 
-@pytest.mark.parametrize("stuck_range, stuck_level", [("600", 0.3), ("1000", 0.5)])
-def test_stuck_core_reads_run_length(tmp_path, measure, stuck_range, stuck_level):
+@pytest.mark.parametrize("stuck_range, stuck_level", [("600", 0.3), ("1000", 0.5), ("600", 0.6)])
+def test_core_off_reads_run_length(tmp_path, measure, stuck_range, stuck_level):
+    # the last case sits at nominal, so only the core's state gives it away
     good = "1000" if stuck_range == "600" else "600"
     write_run(tmp_path, {stuck_range: exponential_edge(0.0, stuck_level, 10e-6, 20e-6),
-                         good: settled(good, 30e-6)})
+                         good: settled(good, 30e-6)},
+              ptats={stuck_range: lambda t: 0.003})
     status, figures, _, _ = measure("startup", tmp_path, "--ramp-end", 10e-6)
     assert status == 0
     assert figures[f"startup_{stuck_range}_us"] == pytest.approx(290.0, abs=0.01)
     assert figures[f"startup_{stuck_range}_us"] > 100.0
     assert figures[f"vref_{stuck_range}_300us_mv"] == pytest.approx(stuck_level * 1e3, abs=0.01)
     assert figures[f"startup_{good}_us"] == pytest.approx(30.0, abs=1.0)
+
+
+@pytest.mark.parametrize("final", [1.031, 0.969])
+def test_running_core_off_nominal_settles_on_its_own_level(tmp_path, measure, final):
+    # a mismatch sample outside the corner window that starts properly
+    write_run(tmp_path, {"1000": exponential_edge(0.0, final, 10e-6, 35e-6),
+                         "600": settled("600", 30e-6)})
+    status, figures, _, _ = measure("startup", tmp_path, "--ramp-end", 10e-6)
+    assert status == 0
+    assert figures["startup_1000_us"] == pytest.approx(35.0, abs=1.0)
+    assert figures["vref_1000_300us_mv"] == pytest.approx(final * 1e3, abs=0.01)
 
 
 def test_last_entry_counts(tmp_path, measure):

@@ -5,15 +5,18 @@ import pytest
 from conftest import sample, write_table
 
 ROOM = 27.0
+RUNNING = 0.054
 
 
 def curve(reference, slope, curvature=0.0, gain=1.0):
     return lambda t: reference + gain * (slope * (t - ROOM) - curvature * (t - ROOM) ** 2)
 
 
-def write_sweep(folder, range_mv, function, cold=-40.0, hot=105.0, step=1.0):
+def write_sweep(folder, range_mv, function, cold=-40.0, hot=105.0, step=1.0, ptat=lambda t: RUNNING):
     temperatures, volts = sample(function, cold, hot, step)
-    write_table(folder / f"tc_{range_mv}.dat", ("temp-sweep", temperatures), [("v(vref)", volts)])
+    _, ptats = sample(ptat, cold, hot, step)
+    write_table(folder / f"tc_{range_mv}.dat", ("temp-sweep", temperatures),
+                [("vref", volts), ("ptat", ptats)])
 
 
 def analytic_tc(reference, slope, curvature, gain=1.0):
@@ -89,27 +92,30 @@ def test_room_temperature_off_grid(tmp_path, measure):
     assert figures["tc_600_ppm"] == pytest.approx(5e-5 / 0.6 * 1e6, rel=0.01)
 
 
-@pytest.mark.parametrize("bad, good, bad_function", [
-    ("600", "1000", lambda t: 0.6 - (0.03 if t == 100.0 else 0.0)),
-    ("600", "1000", lambda t: 0.625),
-    ("1000", "600", lambda t: 1.0 + (0.04 if t == -40.0 else 0.0)),
-    ("1000", "600", lambda t: 0.6),
+@pytest.mark.parametrize("bad, good, ptat", [
+    ("600", "1000", lambda t: 0.001 if t == 100.0 else RUNNING),
+    ("600", "1000", lambda t: 0.0),
+    ("1000", "600", lambda t: 0.019 if t == -40.0 else RUNNING),
+    ("1000", "600", lambda t: -0.002),
 ])
-def test_point_outside_window_drops_that_range(tmp_path, measure, bad, good, bad_function):
+def test_core_off_drops_that_range(tmp_path, measure, bad, good, ptat):
+    # a flat curve, but the core is off at some point
     write_sweep(tmp_path, good, curve(0.6 if good == "600" else 1.0, 1e-5))
-    write_sweep(tmp_path, bad, bad_function)
+    write_sweep(tmp_path, bad, curve(0.6 if bad == "600" else 1.0, 0.0), ptat=ptat)
     status, figures, _, error = measure("tc", tmp_path)
     assert status == 1
     assert list(figures) == [f"tc_{good}_ppm"]
     assert f"tc_{bad}.dat" in error
 
 
-def test_swapped_files_give_no_figure(tmp_path, measure):
-    write_sweep(tmp_path, "600", curve(1.0, 1e-5))
-    write_sweep(tmp_path, "1000", curve(0.6, 1e-5))
+def test_running_core_outside_nominal_still_measured(tmp_path, measure):
+    # a mismatch sample well off nominal is judged on its own curve
+    write_sweep(tmp_path, "600", curve(0.625, 1e-5))
+    write_sweep(tmp_path, "1000", curve(1.04, -1e-5), ptat=lambda t: 0.042 + 2e-4 * (t + 40))
     status, figures, _, _ = measure("tc", tmp_path)
-    assert status == 1
-    assert figures == {}
+    assert status == 0
+    assert figures["tc_600_ppm"] == pytest.approx(1e-5 / 0.625 * 1e6, rel=0.01)
+    assert figures["tc_1000_ppm"] == pytest.approx(1e-5 / 1.04 * 1e6, rel=0.01)
 
 
 @pytest.mark.parametrize("cold, hot", [(-40.0, 85.0), (-20.0, 105.0), (-45.0, 110.0)])

@@ -10,20 +10,24 @@ from conftest import sample, write_table  # noqa: E402
 from test_startup import piecewise  # noqa: E402
 
 
-def startup_folder(name, traces):
+def startup_folder(name, traces, off=()):
+    # the core's voltage across R0 reads 54 mV when running, 3 mV in a range listed as off
     folder = HERE / name
     folder.mkdir(exist_ok=True)
     for range_mv, knots in traces.items():
         times, volts = sample(piecewise(knots), 0.0, 300e-6, 1e-6)
-        write_table(folder / f"startup_{range_mv}.dat", ("time", times), [("v(vref)", volts)])
+        ptat = [0.003 if range_mv in off else 0.054] * len(times)
+        write_table(folder / f"startup_{range_mv}.dat", ("time", times),
+                    [("vref", volts), ("ptat", ptat)])
     return folder
 
 
 def main():
     settled = {"1000": [(0.0, 0.0), (20e-6, 1.0), (300e-6, 1.0)]}
 
-    # a core stuck at half current: 300 mV is within 1 % of itself
-    startup_folder("startup_stuck", {"600": [(0.0, 0.0), (20e-6, 0.3), (300e-6, 0.3)], **settled})
+    # a core stuck with its diodes off: 300 mV is within 1 % of itself
+    startup_folder("startup_stuck", {"600": [(0.0, 0.0), (20e-6, 0.3), (300e-6, 0.3)], **settled},
+                   off=("600",))
 
     # in the band at 20 us, out again at 60 us, in for good at 150 us
     startup_folder("startup_late", {"600": [(0.0, 0.0), (20e-6, 0.6), (50e-6, 0.6), (60e-6, 0.5),

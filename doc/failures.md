@@ -53,3 +53,45 @@ Netlist `.meas` lines that referred to other measures failed to parse, and contr
 `meas` results taken in one analysis were gone after the next analysis replaced the
 plot. The benches now measure with control `meas` right after each analysis, and print
 each figure before the next analysis runs.
+
+## Mismatch above the plan's estimate
+
+The first circuit read a sigma of 7.92 mV (600 mV range) and 13.00 mV (1000 mV range) over
+30 samples at tt, against a plan of about 1.0 % of nominal. Drawing one device class at a
+time (`make mismatch`) showed that the MOS devices held the excess (0.89 % against about
+0.5 % in the plan), and that the error amplifier's NMOS load alone gave 4.96 mV. The load
+was 40 um by 10 um in moderate inversion, so its gm was above the input pair's and its
+threshold mismatch reached the input almost unscaled. The figures are in doc/long_runs.md.
+
+## Input pair in triode at the fast corner
+
+The first resize made the amplifier's load 10 um by 40 um to lower its gm. At ff, 3.6 V
+and 105 C its VGS rose to 1.0 V while VA fell to 0.49 V, so the pair's drains sat 0.09 V
+below TAIL. The core loop's DC gain fell to 48 dB at the fast corner, and at tt VREF
+dropped 1.1 mV between 80 C and 100 C, which held the TC at 26 ppm/C. The load is now 30 um by 30 um (W/L
+of 1), which keeps its VGS near 0.8 V at the fast corner and its gm below the pair's.
+
+## Core loop margin after the resize
+
+The mirror legs went from 400 um2 to 1600 um2 each to halve their mismatch. GATE then
+carried about three times the gate capacitance, and the larger input pair raised the
+crossover from 140 kHz to 240 kHz. The core loop read 32.6 degrees and 4.6 dB of gain margin
+at tt. We raised the Miller capacitor from 2.4 pF to 9.6 pF, which brings the crossover to
+about 60 kHz. The nulling resistor was tried at 60, 100, 200 and 300 kOhm; 100 kOhm gave the
+best gain margin (13.8 to 14.4 dB), because a larger one leaves a zero that flattens the
+loop gain just above crossover.
+
+## Kick held on at 3.6 V after doubling the npn groups
+
+With 16 npn13G2 in Q1, each device carries half the current it did, and so does the
+single replica in the start-up. At tt, 3.6 V and -40 C the weak current exceeded what the
+replica could carry, the kick stayed partly on, and the TC sweep read 258 ppm/C at 3.6 V.
+The replica is now two npn13G2, so it again matches one eighth of Q1.
+
+## TC sweep failing at its first point
+
+After the resize, the tc bench at tt and 3.0 V stopped with "timestep too small" at -40 C,
+the first point of the temperature sweep, which ngspice solves from scratch. A 1 TOhm shunt
+on every node (`.options rshunt=1e12` in the tc bench only) lets that point converge. It
+carries 1 pA at 1 V, far below the start-up's 50 nA, and the measurement still refuses a
+sweep in which the core is off at any point.
