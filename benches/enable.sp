@@ -26,8 +26,17 @@ meas tran off_600 avg i(vdd600) from=180u to=200u
 meas tran off_1000 avg i(vdd1000) from=180u to=200u
 meas tran stage1_600 avg v(xdut600.xloops.STAGE1) from=180u to=200u
 meas tran stage1_1000 avg v(xdut1000.xloops.STAGE1) from=180u to=200u
+* highest VREF after either rising edge of EN, at 1 us and at 200 us
+meas tran first_600 max v(VREF600) from=1u to=150u
+meas tran first_1000 max v(VREF1000) from=1u to=150u
 meas tran peak_600 max v(VREF600) from=200u to=320u
 meas tran peak_1000 max v(VREF1000) from=200u to=320u
+if first_600 > peak_600
+  let peak_600 = first_600
+end
+if first_1000 > peak_1000
+  let peak_1000 = first_1000
+end
 let idd_off_600_na = off_600 * 1e9
 let idd_off_1000_na = off_1000 * 1e9
 let stage1_off_600_mv = stage1_600 * 1e3

@@ -20,10 +20,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
+
+* VREF, and the voltage across R0 that tells the measurement whether the core runs
 let vref = v(VREF600)
-wrdata startup_600.dat vref
+let ptat = v(xdut600.xloops.xcore.VB) - v(xdut600.xloops.xcore.VQ2)
+wrdata startup_600.dat vref ptat
 let vref = v(VREF1000)
-wrdata startup_1000.dat vref
+let ptat = v(xdut1000.xloops.xcore.VB) - v(xdut1000.xloops.xcore.VQ2)
+wrdata startup_1000.dat vref ptat
 
 * kick release, taken where the kick's gate falls through 0.4 V for the last time
 let split_600 = v(xdut600.xloops.VA) - v(xdut600.xloops.xcore.VB)
@@ -39,10 +43,33 @@ let headroom_1000 = v(xdut1000.xloops.GATE) - v(AVDD)
 meas tran gate_600_lowest min headroom_600
 meas tran gate_1000_lowest min headroom_1000
 
+* highest VREF over the whole run
+meas tran peak_600 max v(VREF600)
+meas tran peak_1000 max v(VREF1000)
+
+* lowest voltage on any of the start-up's internal nodes
+let node_min_600 = vecmin(v(xdut600.xloops.xstart.AVDDW))
+let node_min_1000 = vecmin(v(xdut1000.xloops.xstart.AVDDW))
+foreach node WEAK WMID SENSE QC WSW
+  let low_600 = vecmin(v(xdut600.xloops.xstart.$node))
+  let low_1000 = vecmin(v(xdut1000.xloops.xstart.$node))
+  if low_600 < node_min_600
+    let node_min_600 = low_600
+  end
+  if low_1000 < node_min_1000
+    let node_min_1000 = low_1000
+  end
+end
+
 let release_600_va_vb_mv = split_600_release * 1e3
 let release_1000_va_vb_mv = split_1000_release * 1e3
 let gate_avdd_600_min_v = gate_600_lowest
 let gate_avdd_1000_min_v = gate_1000_lowest
+let startup_peak_600_mv = peak_600 * 1e3
+let startup_peak_1000_mv = peak_1000 * 1e3
+let startup_node_min_600_v = node_min_600
+let startup_node_min_1000_v = node_min_1000
 print release_600_va_vb_mv release_1000_va_vb_mv gate_avdd_600_min_v gate_avdd_1000_min_v
+print startup_peak_600_mv startup_peak_1000_mv startup_node_min_600_v startup_node_min_1000_v
 .endc
 .end

@@ -24,7 +24,19 @@ xmiller miller VREF cap_cmim w=54u l=54u $ 4.4 pF, GBW 1.5 MHz
 
 * disable pull-downs
 * Only ENB is needed here. EN is on the port list for the core's wiring.
-xoff_stage1 stage1 ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ full-swing gate
-xoff_vref VREF ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ full-swing gate
+xoff_stage1 stage1 ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L
+xoff_vref VREF ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L
+
+* start-up hold
+* Until TMR has charged, HOLD shorts stage1 to the mirror and VREF to AVSS.
+* The Miller capacitor then starts from the driver's working gate voltage,
+* not from AVSS, which is what made VREF overshoot in the 600 mV range.
+xtmr TMR GATE AVDD AVDD sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ timer current, 1/50 leg
+xclr TMR ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L
+xctmr TMR AVSS cap_cmim w=8u l=8u $ 96 fF, hold of a few us
+xholdp HOLD TMR AVDD AVDD sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, small crossing current
+xholdn HOLD TMR AVSS AVSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, small crossing current
+xshort stage1 HOLD mirror AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L
+xhold VREF HOLD AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L
 
 .ends vildualref_buffer
