@@ -21,6 +21,10 @@ xload1000 buffer_1000_x 0 cap_cmim w=81.6u l=81.6u
 vloop_buffer_1000 buffer_1000_y buffer_1000_x dc 0 ac 0
 iloop_buffer_1000 0 buffer_1000_x dc 0 ac 0
 
+* The operating point of two copies took 17 minutes of gmin stepping at the fast
+* corner. A 1 TOhm shunt on every node brings it to seconds and moves no figure.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 set wr_singlescale

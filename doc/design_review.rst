@@ -106,3 +106,95 @@ netlists (one bench at one corner, tt, slow and fast) unless the row says otherw
        19.1 dB. Planted fault undegenerated_driver (1 kOhm left), run the same way on a patched copy,
        reads -58 deg at tt.
        Project row gm_core.
+
+Review of the whole circuit
+---------------------------
+
+The landed circuit was reviewed once more as a whole. The rows below are what that
+review found, and what a second reading of the changed start-up and buffer found after
+the repairs (F1 and F2). Figures are from ``signoff sim`` with the core simulated from its
+extracted layout, unless the row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and what it gave
+   * - RV1
+     - The psrr and stability benches linearise around an operating point that no
+       figure checked, so a core in its zero state or a railed buffer could still
+       print a passing PSRR or phase margin.
+     - risks psrr and pm rows (false pass)
+     - Both benches print VREF in each range and VA - VB at the point they linearise
+       around.
+     - Project rows psrr_op_vref_600, psrr_op_vref_1000, stability_op_vref_600 and
+       stability_op_vref_1000 hold VREF to the corner window, and the matching
+       ``_op_split_`` rows hold VA - VB within 5 mV. VREF reads 595.6 to 602.6 mV and
+       992.8 to 1004.4 mV, and VA - VB under 1 uV, at the three corners.
+   * - RV2
+     - During the AVDD ramp the start-up's weak branch went below ground (WEAK -0.78 V,
+       SENSE -0.48 V at slow and -40 C). The channel charge of the 200 um PMOS devices
+       came out of nodes that nothing sourced, on every ramp and every EN edge.
+     - major (substrate injection)
+     - The long device now keeps its gate on AVSS and is switched at its drain (node
+       WSW, with a small MIM against the switch's charge). WEAK and SENSE are fed from
+       short copies of the weak diode. AVDDW is pulled to AVDD while disabled.
+     - startup bench, every corner at -40 C and 105 C: lowest start-up node -0.002 to
+       -0.011 V. Project rows startup_node_low_600 and startup_node_low_1000 (at least
+       -0.3 V).
+   * - RV3
+     - VREF overshot when the core started: 734 mV after EN rose in the 600 mV range
+       and 0.68 V during the ramp at slow. The buffer's first stage and VREF both
+       started at AVSS, and the Miller capacitor held them together until the first
+       stage reached the driver's working gate voltage (0.76 to 0.91 V).
+     - major (ADC and brown-out comparator see it)
+     - A start-up hold in the buffer. A small timer, charged from a copy of GATE's
+       current and cleared by ENB, shorts the first stage to its mirror and VREF to AVSS
+       for a few microseconds. VREF then rises under the loop's control.
+     - startup bench, every corner at -40 C and 105 C: highest VREF 603.1 mV and
+       1005.2 mV. Project rows startup_peak_600 and startup_peak_1000 (at most 630 and
+       1050 mV), and enable_peak_600 and enable_peak_1000 tightened to the same bounds
+       and run at both temperature ends.
+   * - RV4
+     - The rows gate_ripple, release_split, stage1_disabled and gate_headroom judged
+       only the 600 mV copy.
+     - minor
+     - Rows for the 1000 mV copy.
+     - Project rows gate_ripple_1000, release_split_1000, stage1_disabled_1000 and
+       gate_headroom_1000.
+   * - RV5
+     - The start-up measurement judged a run against the corner window of VREF, so a
+       mismatch sample that settles at 1031 mV read as stuck, and the same windows were
+       written again in the measurement code.
+     - risks startup, tc and toggle rows (false fail)
+     - Settling is judged against the run's own final VREF. A core that is off is found
+       from the core itself, by the voltage across R0 (at least 20 mV when running,
+       42 mV at -40 C). The tc and toggle measurements use the same test.
+     - pytest: a start-up that settles at 1031 mV or 969 mV reads its settling time; a
+       trace that sits at 600 mV with 3 mV across R0 reads the run length; a TC sweep
+       with the core off at one temperature gives no figure.
+   * - F1
+     - After the npn groups were doubled, the two-device replica carried 220 nA at the
+       working point against 140 nA of weak current at ff, 3.6 V and -40 C (1.6 times).
+       On EN rising there the kick stayed partly on until 21.6 us, with VREF 12 % low,
+       and let go with VA - VB at 9.9 mV (schematic).
+     - risks release_split and start-up margin
+     - None kept. Four replica devices (a quarter of Q1) carry three times the weak
+       current there, but on the extracted core they slowed every start-up, to 59 us
+       at slow and -40 C against 30 us. The replica stays at two devices. The case
+       meets every row, because the kick does let go and VREF is within 1 % by 25 us.
+     - enable bench at the fast corner and -40 C runs this case (3.6 V) and holds its
+       peak rows. No row measures the release split at 3.6 V, so the finding stays
+       open here.
+   * - F2
+     - A brown-out at slow (AVDD 2.4 V to 1.0 V for 20 us, EN tied to AVDD) leaves the
+       core half alive, and on recovery VREF peaks at 681 mV (schematic). The hold is
+       not re-armed, because ENB never rises, and re-arming it alone did not help.
+     - minor (no row covers it)
+     - None yet. The case needs a testbench first, and then a hold that is cleared while
+       the start-up's SENSE is high rather than on ENB alone.
+     - Not covered. Listed here as open.

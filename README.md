@@ -28,31 +28,44 @@ thick-oxide sg13_hv device.
 
 ## Results
 
-Every figure below is from transistors on the schematic (no block is drawn yet), made by
-`signoff sim signoff/vildualref.toml BENCH --corner CORNER --samples 0` on the committed
-netlists, one bench at one corner. The sigma rows come from the same command with the
-30 fixed-seed samples at tt (`--samples` left out). Corners: tt is 3.0 V and 27 C; slow is
-ss, 2.4 V, -40 C with wcs passives and HBT; fast is ff, 3.6 V, 105 C with bcs.
+The figures of the drawn core are given by `signoff run signoff/vildualref.toml`, which
+simulates the extracted core in every bench. doc/long_runs.md holds the long runs.
 
-| Figure | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| VREF, 600 mV range (vref) | 594 to 606 mV at tt, 582 to 618 elsewhere | 599.90 mV | 601.80 mV | 596.39 mV |
-| VREF, 1000 mV range (vref) | 990 to 1010 mV at tt, 970 to 1030 elsewhere | 1000.04 mV | 1003.20 mV | 994.19 mV |
-| AVDD current, 600 / 1000 mV (vref) | at most 64 uA at tt | 53.59 / 53.57 uA | 49.27 / 49.25 uA | 58.38 / 58.36 uA |
-| Sigma of VREF, 600 / 1000 mV, 30 samples (vref) | at most 9 / 15 mV | 7.92 / 13.00 mV | not run | not run |
-| Box TC over -40 to 105 C, worst of 2.4, 3.0, 3.6 V, 600 / 1000 mV (tc) | at most 80 ppm/C | 11.68 / 11.77 | 14.34 / 14.26 | 19.67 / 19.80 |
-| PSRR at 10 kHz, 600 / 1000 mV (psrr) | at least 40 dB | 69.4 / 65.0 dB | 66.6 / 62.2 dB | 59.1 / 54.6 dB |
-| PSRR at 1 kHz, 600 / 1000 mV (psrr, stretch) | at least 55 dB | 76.8 / 72.4 dB | 72.4 / 68.0 dB | 60.6 / 56.2 dB |
-| Start-up to 1 %, worst of -40 and 105 C, 600 / 1000 mV (startup) | at most 100 us | 14.3 / 14.3 us | 18.8 / 18.9 us | 11.3 / 11.3 us |
-| Range toggle to 0.1 %, up / down (toggle) | at most 20 us | 2.57 / 2.52 us | 2.62 / 2.55 us | 2.55 / 2.50 us |
-| Phase margin, core loop (stability) | at least 45 deg | 81.7 deg | 84.7 deg | 78.3 deg |
-| Phase margin, buffer at 600 / 1000 mV (stability) | at least 45 deg | 73.6 / 71.9 deg | 73.4 / 72.9 deg | 69.9 / 67.7 deg |
-| Model against transistors (model) | at most 2 mV | not built | not built | not built |
+## Pins
 
-The stretch TC of at most 30 ppm/C at typical reads 10.69 ppm/C (600 mV) and 10.78 ppm/C
-(1000 mV) at 3.0 V. The sigma figures leave less room than the plan's 1.0 % estimate
-(they read 1.32 % and 1.30 % of nominal). The core is not drawn yet, so no figure here is
-from an extracted layout. What is still open is listed in `signoff/pending`.
+| Pin | Direction | Function |
+|---|---|---|
+| AVDD | supply | 2.4 V to 3.6 V |
+| AVSS | supply | ground |
+| EN | input, AVDD level | high enables the IP; low pulls VREF to AVSS and leaves only leakage |
+| RANGE | input, AVDD level | low selects 600 mV, high selects 1000 mV |
+| VREF | output | buffered reference, for a load of 10 pF |
+
+## The drawn core
+
+vildualref_core (the npn array, R0, R1A and R1B, the mirror legs A, B and OUT, and the
+error amplifier's input pair with its NMOS load) is drawn by `layout/vildualref_core.py`
+with klayout.db and the kit's PCells, and `make layout` writes build/gds/vildualref_core.gds.
+The drawing is 291.0 um by 118.0 um, and signoff's area figure is 34346 um2.
+
+![drawn core](doc/vildualref_core.png)
+
+| Group | Matching |
+|---|---|
+| npn13G2 | 3 by 3 common centroid of groups of 16 (Q1 the centre group, Q2 the eight outer ones) in a ring of dummy npn13G2 |
+| rppd | 66 equal straight segments (w = 1 um, l = 25.9 um), R1A and R1B alternating about R0 in the middle, two dummies at each end |
+| mirror legs | 20 um fingers, L = 8 um, on one row in the order ABOOABOBBAAOAOB so that the three centroids coincide, dummies at both ends |
+| input pair | common centroid (ABBAABBA) in its own n-well on TAIL, shorted dummies at both ends |
+| NMOS load | dummy, B, A, A, B, dummy |
+
+Every MOS finger runs the same way, so a tilted implant shifts matched devices alike.
+signoff's analog configuration (`signoff/vildualref_core.toml`) requires zero DRC errors and
+an LVS match, and holds the core alone to one row (the PTAT share of its output, on
+`benches/core.sp`, where the real error amplifier closes the loop). In
+`signoff/vildualref.toml` the core has its layout, so every bench simulates the extracted
+core. The estimated wire loads of the top level are kept only for the nets between blocks.
+The repetitive device lists of the core (144 npn13G2 and 66 resistor segments) follow the
+drawing one line per device.
 
 ## Running it
 
@@ -69,10 +82,16 @@ One bench at one corner while working: `make sim BENCH=psrr CORNER=slow`. `make 
 one group of eight npn13G2 at the PTAT current over temperature and prints dVBE/dT, from
 which the first R1/R0 was taken.
 
+The long runs are make targets that CI does not run, recorded in doc/long_runs.md:
+`make mismatch` (sigma of VREF with one device class drawn at a time), `make sigma300`
+(300 samples at tt), `make startup30` (30 samples of the start-up at slow and -40 C and
+at fast and 105 C) and `make crossings` (the crossings of process, supply and temperature).
+
 ## Tools
 
 The flow needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
-pytest, and `signoff`, the project's sign-off command. signoff runs the benches at every
+pytest, KLayout's Python module (`$PYTHON_EXE`), Magic and Netgen, and `signoff`, the
+project's sign-off command. signoff runs the benches at every
 corner of the locked rows and judges each figure against the specification. Its last line
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
 failed is on the pending list.
@@ -82,8 +101,10 @@ failed is on the pending list.
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block, and the top level |
-| benches/ | ngspice testbenches of the whole circuit; benches/block/ holds block benches run by hand |
+| benches/ | ngspice testbenches of the whole circuit and of the core; benches/block/ holds block benches run by hand |
+| layout/ | the klayout.db script that draws the core |
+| sweeps/ | signoff configurations of the long runs, outside CI |
 | measure/ | the Python measurement code run after the benches (box TC, settling, loop gain) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the design review table and the record of design failures |
+| doc/ | the design review table, the record of design failures, the long runs and the picture of the drawn core |

@@ -95,3 +95,42 @@ the first point of the temperature sweep, which ngspice solves from scratch. A 1
 on every node (`.options rshunt=1e12` in the tc bench only) lets that point converge. It
 carries 1 pA at 1 V, far below the start-up's 50 nA, and the measurement still refuses a
 sweep in which the core is off at any point.
+
+## Stability operating point at the fast corner
+
+With the drawn core, the stability testbench (two copies of the IP) spent 17 minutes in
+gmin stepping at ff, 3.6 V and 105 C before it found its operating point, close to
+signoff's time limit under load. The same 1 TOhm shunt as in the tc testbench brings the
+run to 89 s, and every printed figure agreed with the slow run to four digits.
+
+## Start-up repairs
+
+The start-up's weak branch went below ground on every AVDD ramp and EN edge, because the
+channel charge of its two 200 um PMOS devices came out of WEAK and SENSE, which nothing
+sources. VREF overshot to 734 mV on enable in the 600 mV range, because the buffer's first
+stage and VREF both started at AVSS. These attempts failed before the fixes in the review
+table (RV2, RV3):
+
+- A weaker kick (its NMOS 40 um long instead of 10 um) left the ramp peak at 598 mV, but
+  the release split fell to 11.9 mV, and enable at the fast corner still peaked at 739 mV.
+- A kick limited to 40 times the weak current left the core in its diodes-off state at the
+  slow corner (VA = VB = 0.132 V, VREF 79 mV at 300 us). The kick must take the legs to
+  about 60 % of their current before Q1 conducts.
+- 1 pF on AVDDW against the edge spikes either slowed the weak reference (release at 34 to
+  45 us) or, returned to AVSS, copied its 240 nA charging current into SENSE, so the kick
+  stayed on during the ramp and VREF peaked at 637.5 mV.
+- Moving the enable switch to the long device's drain without pulling AVDDW up left AVDDW
+  and WSW to leakage, and the disabled operating point failed at -40 C again.
+- A 1 um by 0.6 um switch with no capacitor on its drain pulled WSW to -0.34 V on EN falling.
+
+These were scratch runs on the schematic core, and their decks are not kept.
+
+## Replica release after doubling the npn groups
+
+A second reading of the repaired start-up found that two replica devices carry only 1.6
+times the weak current at ff, 3.6 V and -40 C, where the weak current is highest. On EN
+rising there the kick stayed partly on until 21.6 us and let go with VA - VB at 9.9 mV
+(schematic, scratch deck). Four replica devices fixed that case, but on the extracted
+core they slowed every start-up (59 us at slow and -40 C, 56 us at tt and -40 C, against
+31 us and 24 us with two), because the kick then lets go at a quarter of the working
+current. We kept two devices and left the finding open in the review table (F1).

@@ -42,3 +42,24 @@ The resized figures come from `python3 benches/mismatch_split.py --jobs 5 all mo
 run on the resized core and string before the start-up repairs, with the start-up's
 replica already doubled. The first-circuit figures come from the same script on the
 landed circuit.
+
+## Crossings of process, supply and temperature
+
+`make crossings` runs sweeps/vildualref_crossings.toml, which holds six corners outside the
+three that CI runs: slow and cold at 2.4 V, fast and hot at 2.4 V, and slow MOS with fast
+passives and HBT (cold) or fast MOS with slow passives and HBT (hot), each at 2.4 V and
+3.6 V. The blocks have no short benches of their own that signoff can run, so the
+configuration runs the vref, stability and startup testbenches of the whole circuit, on
+the schematic. Every row held at every crossing, and no block needed mending.
+
+| Figure | slow, 2.4 V, -40 C | ff bcs, 2.4 V, 105 C | ss bcs, 2.4 V, -40 C | ss bcs, 3.6 V, -40 C | ff wcs, 2.4 V, 105 C | ff wcs, 3.6 V, 105 C |
+|---|---|---|---|---|---|---|
+| VREF, 600 mV (mV) | 602.58 | 595.64 | 597.40 | 597.45 | 603.07 | 603.02 |
+| VREF, 1000 mV (mV) | 1004.41 | 992.84 | 995.81 | 995.89 | 1005.22 | 1005.13 |
+| Core phase margin (deg) | 83.8 | 74.7 | 78.8 | 78.7 | 79.1 | 79.1 |
+| Buffer phase margin, 600 / 1000 mV (deg) | 71.4 / 70.5 | 68.3 / 65.6 | 65.3 / 64.0 | 65.3 / 64.0 | 75.3 / 72.9 | 75.4 / 72.9 |
+| Buffer tail VSD - VDSAT at 1000 mV (V) | 0.53 | 0.78 | 0.52 | 1.72 | 0.78 | 1.98 |
+| Start-up to 1 %, 600 / 1000 mV (us) | 28.8 / 28.7 | 18.0 / 18.0 | 22.7 / 22.7 | 22.7 / 22.7 | 25.3 / 25.3 | 25.3 / 25.3 |
+
+The start-up testbench ramps AVDD to 2.4 V at every corner, so its figures do not depend on
+the corner's supply.
