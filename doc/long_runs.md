@@ -63,3 +63,30 @@ the schematic. Every row held at every crossing, and no block needed mending.
 
 The start-up testbench ramps AVDD to 2.4 V at every corner, so its figures do not depend on
 the corner's supply.
+
+## 300 samples at tt
+
+`make sigma300` runs the vref testbench at tt with 300 fixed-seed samples on the extracted
+core. It was not run for this version of the circuit. One run of the vref testbench with
+the drawn core takes about two minutes on a loaded machine, so 300 samples need about an
+hour on eight cores, and that did not fit beside the CI run. The 30-sample figures are in
+the README.
+
+## Start-up over 30 samples
+
+`make startup30` runs sweeps/vildualref_startup30.toml: the startup testbench with 30
+fixed-seed mismatch samples at the slow corner (-40 C) and at the fast corner (105 C), on
+the schematic. Each row must hold in every sample. The run was stopped after the slow
+corner's 30 samples, because the fast corner's would not have finished beside the CI run,
+so the fast corner was not run. The slow corner's figures come from the post-script and
+run logs of those 30 samples.
+
+| Figure, slow corner, -40 C, 30 samples | Least | Mean | Greatest | Limit |
+|---|---|---|---|---|
+| Start-up to 1 %, 600 mV (us) | 27.64 | 28.73 | 30.17 | at most 100 |
+| Start-up to 1 %, 1000 mV (us) | 27.71 | 28.66 | 29.82 | at most 100 |
+| VA - VB at release, 600 mV copy (mV) | 23.29 | 24.49 | 25.86 | at least 15 |
+| VREF at 300 us, 600 mV (mV) | 594.85 | 602.03 | 609.10 | |
+| VREF at 300 us, 1000 mV (mV) | 994.16 | 1005.12 | 1019.17 | |
+
+Every sample started, and none came near the limits.
