@@ -4,8 +4,9 @@ Design review of vildualref
 The plan was reviewed twice before the circuit was built. The reviewers worked concrete
 cases through it by hand and reported faults with their failing case. The table keeps
 each finding, how the design answers it, and the test or run that covers it. Figures
-are from transistors on the schematic, made by ``signoff sim`` on the committed
-netlists (one bench at one corner, tt, slow and fast) unless the row says otherwise.
+are from transistors, made by ``signoff sim`` on the committed netlists with the core
+extracted from its layout (one bench at one corner, tt, slow and fast), unless the row
+says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +25,9 @@ netlists (one bench at one corner, tt, slow and fast) unless the row says otherw
        -1.54 mV/C at 27 C), which gave R1/R0 of 8.57 as a start. The core's own sweep then set the
        drawn ratio at 780/103.8 (about 7.5), because the leg current itself rises with
        temperature.
-     - tc bench at every corner and supply: worst box TC 11.7 ppm/C (tt), 14.3 (slow),
-       19.8 (fast).
+     - tc bench at every corner and supply, extracted core: worst box TC 15.1 ppm/C (tt),
+       10.6 (slow), 22.8 (fast). After the npn groups doubled, R1/R0 is 31/4 in unit
+       segments.
    * - DR2
      - An NMOS second stage driving GATE holds it to AVSS above the amplifier's dominant
        pole, so the legs see the whole supply ripple (22 to 35 dB at 10 kHz).
@@ -33,23 +35,26 @@ netlists (one bench at one corner, tt, slow and fast) unless the row says otherw
      - GATE is set by a diode-connected PMOS whose current an NMOS driver sinks, so GATE
        rides on AVDD. All legs have L = 4 um.
      - psrr bench: GATE/AVDD at 10 kHz is 1.0001 (tt) to 1.0003 (fast); PSRR at 10 kHz
-       at least 54.6 dB. Project row gate_ripple.
+       at least 51.4 dB. Project rows gate_ripple and gate_ripple_1000.
    * - DR3
      - The sigma budget used too small an offset gain; 30 seeds could fail 1.5 % by
        chance.
      - risks sigma rows
      - Input pair, legs and OUT leg at 400 um2 per device; the amplifier's NMOS load at
        400 um2 per device.
-     - vref bench, 30 fixed seeds at tt: 7.92 mV (1.32 %) and 13.00 mV (1.30 %). The
-       300-seed run is not built yet (pending).
+     - vref bench, 30 fixed seeds at tt: 7.92 mV (1.32 %) and 13.00 mV (1.30 %) on the
+       first circuit, 4.82 mV (0.80 %) and 7.77 mV (0.78 %) on the resized, extracted
+       core. The breakdown by class is in doc/long_runs.md. The 300-seed run was not
+       made.
    * - DR4
      - A start-up that lets go at half current leaves only about 2.5 mV on the amplifier
        at -40 C.
      - risks start-up and vref rows
      - A replica npn13G2 with its base on VA, behind an NMOS cascode, holds the kick on
        until it carries the weak current (about 50 nA at tt, a fifth of a Q1 device).
-     - startup bench at -40 C and 105 C, every corner: VA - VB at release 22.9 to 40.4 mV.
-       Project row release_split. The 30-seed start-up run is not built yet (pending).
+     - startup bench at -40 C and 105 C, every corner: VA - VB at release 24.3 to 40.5 mV.
+       Project rows release_split and release_split_1000. 30 samples at slow and -40 C:
+       23.3 to 25.9 mV (doc/long_runs.md).
    * - DR5
      - Start-up measured against the end of its own run passes a stuck core and a trace
        that enters the band early and leaves.
@@ -63,35 +68,33 @@ netlists (one bench at one corner, tt, slow and fast) unless the row says otherw
      - With EN low the Miller capacitor lifts STAGE1 and nothing discharges it, so the
        second stage pulls GATE down on enable and VREF can overshoot.
      - minor
-     - ENB pulls STAGE1, STAGE2, TAIL and the buffer's first stage to AVSS. The buffer
-       still overshoots on enable in the 600 mV range (VREF peaks at 695 to 734 mV),
-       because the core's kick briefly overshoots and the buffer's first stage starts
-       from AVSS. It stays below the 1000 mV range's corner window.
-     - enable bench, every corner: STAGE1 when disabled under 0.1 mV, VREF peak
-       734 mV at most. Project rows stage1_disabled, enable_peak_600, enable_peak_1000.
+     - ENB pulls STAGE1, STAGE2, TAIL and the buffer's first stage to AVSS. The overshoot
+       that remained on enable is fixed by the buffer's start-up hold (RV3 below).
+     - enable bench, every corner: STAGE1 when disabled under 0.1 mV. Project rows
+       stage1_disabled, stage1_disabled_1000, enable_peak_600 and enable_peak_1000.
    * - DR7
      - At 3.6 V every full-swing gate sees more than the kit's 3.3 V rating, and a kick
        that pulls GATE to AVSS stresses every mirror gate.
      - minor (reliability)
      - Full-swing gates at L of at least 0.6 um (NMOS) or 0.5 um (PMOS); the kick is a
        long NMOS that sinks through the GATE diode.
-     - pytest test_full_swing_gates lists 22 such devices, all long enough. startup
-       bench: lowest GATE - AVDD is -0.86 V (slow) to -0.61 V (fast). Project row
-       gate_headroom.
+     - pytest test_full_swing_gates lists every such device and checks its length.
+       startup bench: lowest GATE - AVDD is -0.86 V (slow) to -0.61 V (fast). Project
+       rows gate_headroom and gate_headroom_1000.
    * - DR8
      - With its n-well on AVDD, the buffer's PMOS pair leaves the tail 0.34 V at the
        slow corner and the 1000 mV tap.
      - risks psrr and vref rows
      - Both input pairs sit in their own n-well tied to their tail.
      - stability bench: tail VSD - VDSAT at slow is 0.53 V (buffer, 1000 mV tap) and
-       0.60 V (core amplifier). Project rows buffer_tail_headroom, amp_tail_headroom.
+       0.73 V (core amplifier). Project rows buffer_tail_headroom, amp_tail_headroom.
    * - R2.1
      - EN low with TAIL pulled to AVDD turns both PMOS inputs fully on into the STAGE1
        switch and the NMOS load. Only leakage was meant to flow.
      - major (disabled current)
      - TAIL is pulled to AVSS while disabled. GATE at AVDD already cuts the tail source.
      - Planted fault tail_pulled_up restores the pull-up. The enable bench, run by
-       ``signoff sim`` on a copy with the patch applied, draws 213 uA at tt (125 to
+       ``signoff sim`` on a copy of the first circuit with the patch applied, draws 213 uA at tt (125 to
        306 uA over corners) with EN low. The design draws 0.8 to 16.3 nA. Project rows
        idd_disabled_600 and idd_disabled_1000.
    * - R2.2
@@ -102,8 +105,9 @@ netlists (one bench at one corner, tt, slow and fast) unless the row says otherw
      - The driver's source carries 154 kOhm of rppd, which brings its gm/ID to 1.1 /V
        against 12.5 /V for the second stage (P about 0.09 at tt). The loop probe sits
        at the driver's gate, which both loops pass through.
-     - stability bench: core phase margin 78.3 to 84.7 deg, gain margin 18.1 to
-       19.1 dB. Planted fault undegenerated_driver (1 kOhm left), run the same way on a patched copy,
+     - stability bench: core phase margin 74.6 to 83.6 deg, gain margin 13.8 to
+       14.4 dB, after the Miller capacitor went to 9.6 pF for the larger legs (first
+       circuit: 78.3 to 84.7 deg). Planted fault undegenerated_driver (1 kOhm left), run the same way on a patched copy,
        reads -58 deg at tt.
        Project row gm_core.
 
