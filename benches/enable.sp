@@ -17,7 +17,7 @@ vdd1000 AVDD AVDD1000 0
 xdut1000 AVDD1000 0 EN RANGE1000 VREF1000 vildualref
 xload1000 VREF1000 0 cap_cmim w=81.6u l=81.6u
 
-.tran 10n 320u
+.tran 10n 320u 0 1u
 
 .control
 set num_threads=1

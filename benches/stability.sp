@@ -25,6 +25,14 @@ iloop_buffer_1000 0 buffer_1000_x dc 0 ac 0
 * corner. A 1 TOhm shunt on every node brings it to seconds and moves no figure.
 .options rshunt=1e12
 
+* Start the operating point near the running core, so a core loop with little margin
+* still solves instead of stalling in gmin and source stepping. The op_* rows show
+* where it landed.
+.nodeset v(xrange600.VA)=0.6 v(xrange600.xcore.VB)=0.6 v(xrange600.xcore.VQ2)=0.55 v(xrange600.GATE)={vdd-0.75}
++ v(xrange600.TAIL)=1.35 v(xrange600.STAGE1)=0.8 v(xrange600.xcore.LOADG)=0.8
+.nodeset v(xrange1000.VA)=0.6 v(xrange1000.xcore.VB)=0.6 v(xrange1000.xcore.VQ2)=0.55 v(xrange1000.GATE)={vdd-0.75}
++ v(xrange1000.TAIL)=1.35 v(xrange1000.STAGE1)=0.8 v(xrange1000.xcore.LOADG)=0.8
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -13,7 +13,7 @@ rrange1000 AVDD RANGE1000 1k
 xdut1000 AVDD 0 EN RANGE1000 VREF1000 vildualref
 xload1000 VREF1000 0 cap_cmim w=81.6u l=81.6u
 
-.tran 20n 300u
+.tran 20n 300u 0 100n
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ rrange RANGES RANGE 1k
 xdut AVDD 0 EN RANGE VREF vildualref
 xload VREF 0 cap_cmim w=81.6u l=81.6u
 
-.tran 10n 350u
+.tran 10n 350u 0 100n
 
 .control
 set num_threads=1

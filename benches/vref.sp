@@ -9,7 +9,7 @@ rrange RANGES RANGE 1k
 xdut AVDD 0 EN RANGE VREF vildualref
 xload VREF 0 cap_cmim w=81.6u l=81.6u
 
-.tran 20n 240u
+.tran 20n 240u 0 1u
 
 .control
 set num_threads=1
