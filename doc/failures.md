@@ -135,10 +135,27 @@ core they slowed every start-up (59 us at slow and -40 C, 56 us at tt and -40 C,
 31 us and 24 us with two), because the kick then lets go at a quarter of the working
 current. We kept two devices and left the finding open in the review table (F1).
 
-## Enable testbench past the run limit
+## Transient benches held to their print step
 
 With the drawn core and the start-up hold, one run of the enable testbench (two copies of
 the IP over 320 us) took about 22 minutes with eight runs sharing the machine, and the
 runs at 105 C on the tt and ss models passed 33 minutes, beyond signoff's 30-minute limit,
-in the clean-clone CI run. The bench now has a 60-minute limit and the enable peak rows are
-judged at each corner's own temperature. The cause of the slow 105 C runs was not found.
+in the clean-clone CI run. The cause was the deck, not the circuit. ngspice takes the
+print step as the largest time step when none is given, so `.tran 10n 320u` forced at
+least 32000 steps whatever the waveform did. At tt, alone on the machine, that run took
+12.5 minutes, 6.8 minutes with a 20 ns step, and 1 minute with the step left to the
+truncation error up to 1 us, with the same VREF peak (599.91 and 999.96 mV) and disabled
+current (0.093 nA). A 100 ns print step with no separate maximum failed with "timestep
+too small" at 7.6 us in a Q2 device, so the benches give the maximum step as the fourth
+argument: 1 us for vref and enable, 100 ns for startup and toggle, whose settling times
+are interpolated between time points. The enable peak rows are judged at both
+temperature ends again.
+
+## Faulted core loop stalled the operating point
+
+The planted fault undegenerated_driver was not caught in the CI run, because the stability
+testbench at tt ran past 30 minutes under it. Gmin and source stepping failed on the
+faulted loop, and ngspice's transient operating point then stalled. Nodesets on the
+core's nodes near the running state (VA, VB, VQ2, GATE, TAIL, STAGE1 and the load's gate)
+let the faulted circuit solve in 94 s, and pm_core reads -82 deg there. The design's own
+figures did not move (pm_core 74.57 deg at fast, as before).
