@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= vref
 CORNER ?= tt
 
-.PHONY: typical sim npn layout test pytest signoff mismatch sigma300 startup30 crossings clean
+.PHONY: typical sim npn layout rules test pytest signoff mismatch sigma300 startup30 crossings clean
 
 # whole circuit at typical: VREF and AVDD current in both ranges
 typical:
@@ -23,7 +23,11 @@ npn:
 layout:
 	$(PYTHON_EXE) layout/vildualref_core.py build/gds/vildualref_core.gds
 
-test: pytest layout signoff
+# latch-up tie distance and wide-metal spacing, measured on the drawn core
+rules:
+	$(PYTHON_EXE) -m measure.rules build/gds/vildualref_core.gds --top vildualref_core
+
+test: pytest layout rules signoff
 
 pytest:
 	python3 -m pytest -q tests

@@ -17,6 +17,9 @@ vdd1000 AVDD AVDD1000 0
 xdut1000 AVDD1000 0 EN RANGE1000 VREF1000 vildualref
 xload1000 VREF1000 0 cap_cmim w=81.6u l=81.6u
 
+* Keep ngspice's default truncation-error tolerance here. The project's tighter one stalled
+* the cold runs in an npn13G2 3 ns into the second rising edge of EN.
+.options trtol=7
 .tran 10n 320u 0 1u
 
 .control

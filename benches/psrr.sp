@@ -11,6 +11,8 @@ xload VREF 0 cap_cmim w=81.6u l=81.6u
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let supply = v(AVDD)
 set supply = $&supply
@@ -19,6 +21,7 @@ let op_split_600_mv = (v(xdut.xloops.VA) - v(xdut.xloops.xcore.VB)) * 1e3
 print op_vref_600_mv op_split_600_mv
 
 ac dec 20 100 1meg
+wrdata psrr_600.dat v(VREF)
 meas ac gain_600_10k find vdb(VREF) at=10k
 meas ac gain_600_1k find vdb(VREF) at=1k
 meas ac gate_ripple_600_10k find vm(xdut.xloops.GATE) at=10k
@@ -33,6 +36,7 @@ let op_split_1000_mv = (v(xdut.xloops.VA) - v(xdut.xloops.xcore.VB)) * 1e3
 print op_vref_1000_mv op_split_1000_mv
 
 ac dec 20 100 1meg
+wrdata psrr_1000.dat v(VREF)
 meas ac gain_1000_10k find vdb(VREF) at=10k
 meas ac gain_1000_1k find vdb(VREF) at=1k
 meas ac gate_ripple_1000_10k find vm(xdut.xloops.GATE) at=10k

@@ -140,7 +140,7 @@ def npn_array():
                 rect("Metal1", x - 0.975, y - 1.26, x + 0.975, y + 1.25)
             else:
                 for side in (-1, 1):
-                    rect("Metal1", x + side * 0.55, y - 1.26, x + side * 0.975, y + 1.25)
+                    rect("Metal1", x + side * 0.58, y - 1.26, x + side * 0.975, y + 1.25)
                 cuts("Via1", x - 0.9, y + 1.035, x + 0.9, y + 1.225)
 
     # The shared substrate rings get contacts and a Metal1 mesh, so every

@@ -13,7 +13,7 @@ thick-oxide sg13_hv device.
          │              │                   │                  │
     ┌────┴────┐  GATE ┌─┴───────────────┐   │ IOUT       ┌─────┴──────┐
     │ startup ├──────►│ core            ├───┼───────────►│ string     │
-    │ (kick,  │◄──────┤ Q1 8x, Q2 64x,  │   │            │ 600/1000 mV│
+    │ (kick,  │◄──────┤ Q1 16x, Q2 128x,│   │            │ 600/1000 mV│
     │ replica)│  VA   │ R0, R1A, R1B,   │   │            │ taps, TGs  │
     └─────────┘       │ legs A B OUT,   │   │            └─────┬──────┘
                       │ amp input pair  │   │                  │ SEL
@@ -77,6 +77,21 @@ with klayout.db and the kit's PCells, and `make layout` writes build/gds/vildual
 The drawing is 291.0 um by 118.0 um, and signoff's area figure is 34346 um2.
 
 ![drawn core](doc/vildualref_core.png)
+
+Two of the kit's rules are also measured by our own script, `make rules`
+(measure/rules.py, klayout.db), which CI runs on the drawn core. Its figures:
+
+| Rule | Limit | Drawn core |
+|---|---|---|
+| LU.b, farthest point of an N+ area outside a well from a substrate tie | at most 20 um | 9.71 um (197 areas) |
+| Space beside Metal1 wider than 0.3 um, run above 1 um | at least 0.22 um | 0.23 um |
+| Space beside Metal2 to Metal4 wider than 0.39 um, run above 1 um | at least 0.24 um | 0.24 um (Metal2), 1.0 um (Metal3), none within 2.4 um (Metal4) |
+| Space where width and run pass 10 um, Metal1 to Metal5 | at least 0.6 um | no such line is drawn |
+| Metal5, and TopMetal2 wider than 5 um over 50 um | 0.24 um, 5 um | not drawn |
+
+The script found the Metal1 straps of the npn diodes 0.20 um from the 0.7 um emitter
+strip of each device, in a layout that had passed signoff's DRC run of the kit's deck.
+The straps were moved out to 0.23 um.
 
 | Group | Matching |
 |---|---|

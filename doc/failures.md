@@ -151,6 +151,18 @@ argument: 1 us for vref and enable, 100 ns for startup and toggle, whose settlin
 are interpolated between time points. The enable peak rows are judged at both
 temperature ends again.
 
+With the larger steps, 9 of the 30 mismatch samples of the vref bench stopped with
+"timestep too small" in a Q1 or Q2 device near the kick's release (7.6 us or 16.5 us). A
+250 ns maximum step still lost 2 of those 9, while a truncation-error tolerance of 1 instead
+of ngspice's 7 passed all 9, so the project's simulation options carry trtol=1. That setting
+then stalled the enable bench in the cold runs (slow, and fast at -40 C), 3 ns into the
+second rising edge of EN, where the default tolerance had passed all nine runs. Removing the
+dummy npn13G2 devices, a larger gmin or a shunt on every node did not help there, and a
+50 ns edge did. The enable deck keeps the default tolerance. These are numerical
+properties of the npn13G2 model with self-heating at zero current and -40 C, and we found
+no setting that is robust on its own, so each bench is held to the one that passes every
+run of the sign-off.
+
 ## Faulted core loop stalled the operating point
 
 The planted fault undegenerated_driver was not caught in the CI run, because the stability
