@@ -78,21 +78,6 @@ The drawing is 291.0 um by 118.0 um, and signoff's area figure is 34346 um2.
 
 ![drawn core](doc/vildualref_core.png)
 
-Two of the kit's rules are also measured by our own script, `make rules`
-(measure/rules.py, klayout.db), which CI runs on the drawn core. Its figures:
-
-| Rule | Limit | Drawn core |
-|---|---|---|
-| LU.b, farthest point of an N+ area outside a well from a substrate tie | at most 20 um | 9.71 um (197 areas) |
-| Space beside Metal1 wider than 0.3 um, run above 1 um | at least 0.22 um | 0.23 um |
-| Space beside Metal2 to Metal4 wider than 0.39 um, run above 1 um | at least 0.24 um | 0.24 um (Metal2), 1.0 um (Metal3), none within 2.4 um (Metal4) |
-| Space where width and run pass 10 um, Metal1 to Metal5 | at least 0.6 um | no such line is drawn |
-| Metal5, and TopMetal2 wider than 5 um over 50 um | 0.24 um, 5 um | not drawn |
-
-The script found the Metal1 straps of the npn diodes 0.20 um from the 0.7 um emitter
-strip of each device, in a layout that had passed signoff's DRC run of the kit's deck.
-The straps were moved out to 0.23 um.
-
 | Group | Matching |
 |---|---|
 | npn13G2 | 3 by 3 common centroid of groups of 16 (Q1 the centre group, Q2 the eight outer ones) in a ring of dummy npn13G2 |
@@ -109,6 +94,21 @@ an LVS match, and holds the core alone to one row (the PTAT share of its output,
 core. The estimated wire loads of the top level are kept only for the nets between blocks.
 The repetitive device lists of the core (144 npn13G2 and 66 resistor segments) follow the
 drawing one line per device.
+
+Two of the kit's rules are also measured by our own script, `make rules`
+(measure/rules.py, klayout.db), which CI runs on the drawn core. Its figures:
+
+| Rule | Limit | Drawn core |
+|---|---|---|
+| LU.b, farthest point of an N+ area outside a well from a substrate tie | at most 20 um | 9.71 um (197 areas) |
+| Space beside Metal1 wider than 0.3 um, run above 1 um | at least 0.22 um | 0.23 um |
+| Space beside Metal2 to Metal4 wider than 0.39 um, run above 1 um | at least 0.24 um | 0.24 um (Metal2), 1.0 um (Metal3), none within 2.4 um (Metal4) |
+| Space where width and run pass 10 um, Metal1 to Metal5 | at least 0.6 um | no such line is drawn |
+| Metal5, and TopMetal2 wider than 5 um over 50 um | 0.24 um, 5 um | not drawn |
+
+The script found the Metal1 straps of the npn diodes 0.20 um from the 0.7 um emitter
+strip of each device, in a layout that had passed signoff's DRC run of the kit's deck.
+The straps were moved out to 0.23 um.
 
 ## Running it
 
