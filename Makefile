@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= vref
 CORNER ?= tt
 
-.PHONY: typical sim npn layout rules test pytest signoff mismatch sigma300 startup30 crossings clean
+.PHONY: typical sim layout rules model test pytest signoff mismatch sigma300 startup30 crossings clean
 
 # whole circuit at typical: VREF and AVDD current in both ranges
 typical:
@@ -14,11 +14,6 @@ typical:
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-# one group of eight npn13G2 at the PTAT current, VBE against temperature
-npn:
-	cd benches/block && SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 \
-		ngspice -b npn_group.sp
-
 # core layout, drawn with the kit's PCells
 layout:
 	$(PYTHON_EXE) layout/vildualref_core.py build/gds/vildualref_core.gds
@@ -27,7 +22,14 @@ layout:
 rules:
 	$(PYTHON_EXE) -m measure.rules build/gds/vildualref_core.gds --top vildualref_core
 
-test: pytest layout rules signoff
+# Verilog-A model, compiled by OpenVAF for ngspice
+model: build/model/vildualref.osdi
+
+build/model/vildualref.osdi: model/vildualref.va
+	mkdir -p build/model
+	openvaf model/vildualref.va -o $@
+
+test: pytest layout rules model signoff
 
 pytest:
 	python3 -m pytest -q tests

@@ -5,7 +5,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import loop, startup, tc, toggle
+from . import loop, model, startup, tc, toggle
 from .wrdata import MeasureError
 
 
@@ -43,6 +43,10 @@ def parse(argv):
     command.add_argument("folder", type=Path)
     command.add_argument("names", nargs="+", metavar="NAME")
 
+    command = commands.add_parser("model", help="Verilog-A model: fit from the block runs, or its error")
+    command.add_argument("stage", choices=["fit", "error"])
+    command.add_argument("folder", type=Path)
+
     return parser.parse_args(argv)
 
 
@@ -55,6 +59,8 @@ def run(arguments):
         return startup.measure(arguments.folder, arguments.ramp_end)
     if arguments.command == "toggle":
         return toggle.measure(arguments.folder, arguments.up, arguments.down, arguments.stop)
+    if arguments.command == "model":
+        return (model.fit if arguments.stage == "fit" else model.error)(arguments.folder)
     return loop.measure(arguments.folder, arguments.names)
 
 

@@ -121,9 +121,7 @@ The tests (pytest on the measurement code, then `signoff run` on each configurat
 
     make test
 
-One bench at one corner while working: `make sim BENCH=psrr CORNER=slow`. `make npn` sweeps
-one group of eight npn13G2 at the PTAT current over temperature and prints dVBE/dT, from
-which the first R1/R0 was taken.
+One bench at one corner while working: `make sim BENCH=psrr CORNER=slow`.
 
 The long runs are make targets that CI does not run, recorded in doc/long_runs.md:
 `make mismatch` (sigma of VREF with one device class drawn at a time), `make sigma300`
