@@ -203,3 +203,14 @@ extracted layout, unless the row says schematic.
      - None yet. The case needs a testbench first, and then a hold that is cleared while
        the start-up's SENSE is high rather than on ENB alone.
      - Not covered. Listed here as open.
+   * - F3
+     - VREF rings during start-up while the kick is on. In the startup bench on the
+       extracted core at -40 C, VREF (600 mV range) swings between 0.28 and 0.44 V at
+       slow with a period of 0.7 to 1.5 us, and the ringing decays over about 10 us
+       before VREF rises to its final value (tt similar, fast and 105 C much less).
+     - minor (every start-up row holds)
+     - None yet, and the cause is not found. The first suspect is the core loop with
+       the kick on, at its lower currents, whose margin has not been measured.
+     - startup bench at every corner and both temperature ends: start-up within 31.6 us,
+       no overshoot of the final VREF. The ringing itself is not covered by a row, so the
+       finding stays open here.

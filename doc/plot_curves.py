@@ -15,6 +15,8 @@ from measure.wrdata import read_table  # noqa: E402
 SPEC = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/vildualref/spec")
 DOC = Path(__file__).resolve().parent
 CORNERS = {"tt": "tt, 3.0 V", "slow": "slow, 2.4 V", "fast": "fast, 3.6 V"}
+# the tc bench runs each corner at three supplies; take the corner's own
+TC_RUNS = {"tt": "tt_vdd_3.0", "slow": "slow_vdd_2.4", "fast": "fast_vdd_3.6"}
 SIZE = (6.4, 3.6)
 
 
@@ -35,7 +37,7 @@ def save(figure, name):
 figure, axes = plt.subplots(1, 2, figsize=SIZE)
 for side, range_mv in zip(axes, ("600", "1000")):
     for run, label in CORNERS.items():
-        temperatures, (volts, _) = read_table(folder("tc", run) / f"tc_{range_mv}.dat",
+        temperatures, (volts, _) = read_table(folder("tc", TC_RUNS[run]) / f"tc_{range_mv}.dat",
                                               "temp-sweep", ["v(vref)", "v(ptat)"])
         side.plot(temperatures, [v * 1e3 for v in volts], label=label)
     side.set_title(f"{range_mv} mV range")
@@ -79,6 +81,7 @@ times, (volts, _) = read_table(folder("toggle", "tt") / "toggle.dat", "time", ["
 figure, side = plt.subplots(figsize=SIZE)
 side.plot([t * 1e6 for t in times], [v * 1e3 for v in volts])
 side.set_xlim(130, 300)
+side.set_ylim(550, 1050)
 side.set_xlabel("time (us)")
 side.set_ylabel("VREF (mV)")
 side.set_title("RANGE high at 150 us and low at 250 us, tt")

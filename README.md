@@ -28,36 +28,38 @@ thick-oxide sg13_hv device.
 
 ## Results
 
-Every figure is from transistors. The schematic column is from `signoff sim
-signoff/vildualref.toml BENCH --corner tt --schematic --samples 0`. The other columns are
-from the same benches with the core simulated from its extracted layout, taken from the
-logs of the clean-clone CI run (vref, tc, startup and the 30 samples) and from `signoff sim`
-runs of the committed circuit, one bench at a time (psrr, toggle, stability). Corners: tt
-is 3.0 V and 27 C; slow is ss, 2.4 V, -40 C with wcs passives and HBT; fast is ff, 3.6 V,
-105 C with bcs.
+Every figure is from transistors unless the model column gives it. The schematic column is
+from `signoff sim signoff/vildualref.toml BENCH --corner tt --schematic --samples 0`. The
+extracted columns are from `signoff run signoff/vildualref.toml`, with the core simulated
+from its extracted layout. The model column is the Verilog-A model fitted at tt from block
+simulations (the model testbench of the same run). Corners: tt is 3.0 V and 27 C; slow is
+ss, 2.4 V, -40 C with wcs passives and HBT; fast is ff, 3.6 V, 105 C with bcs. The
+datasheet, doc/datasheet.md, gives every figure with its conditions and its curves.
 
-| Figure | Limit | Schematic, tt | Extracted, tt | Extracted, slow | Extracted, fast |
-|---|---|---|---|---|---|
-| VREF, 600 mV range (mV) | 594 to 606 at tt, 582 to 618 elsewhere | 599.91 | 599.91 | 602.58 | 595.59 |
-| VREF, 1000 mV range (mV) | 990 to 1010 at tt, 970 to 1030 elsewhere | 999.96 | 999.96 | 1004.4 | 992.76 |
-| AVDD current, 600 / 1000 mV (uA) | at most 64 at tt | 52.98 / 52.96 | 52.98 / 52.96 | 49.13 / 49.11 | 57.30 / 57.28 |
-| Sigma of VREF, 600 / 1000 mV, 30 samples (mV) | at most 9 / 15 | 4.75 / 7.68 (`make mismatch`) | 4.82 / 7.77 | not run | not run |
-| Box TC, worst of 2.4, 3.0 and 3.6 V, 600 / 1000 mV (ppm/C) | at most 80 | 15.08 / 15.18 | 15.03 / 15.13 | 10.59 / 10.52 | 22.64 / 22.77 |
-| PSRR at 10 kHz, 600 / 1000 mV (dB) | at least 40 | 62.5 / 58.1 | 62.7 / 58.3 | 60.3 / 55.9 | 55.9 / 51.4 |
-| PSRR at 1 kHz, 600 / 1000 mV (dB, stretch) | at least 55 | 78.2 / 73.7 | 78.3 / 73.8 | 74.0 / 69.6 | 59.7 / 55.3 |
-| Start-up to 1 %, worst of -40 and 105 C, 600 / 1000 mV (us) | at most 100 | 24.1 / 24.1 | 24.6 / 24.6 | 31.6 / 31.5 | 18.4 / 18.3 |
-| Range toggle to 0.1 %, up / down (us) | at most 20 | 3.55 / 3.50 | 3.57 / 3.52 | 3.37 / 3.31 | 3.80 / 3.75 |
-| Phase margin, core loop (deg) | at least 45 | 79.5 | 79.3 | 83.6 | 74.6 |
-| Phase margin, buffer at 600 / 1000 mV (deg) | at least 45 | 71.9 / 69.7 | 72.0 / 69.9 | 71.6 / 70.9 | 68.5 / 65.8 |
-| Highest VREF in start-up, 600 / 1000 mV (mV) | at most 630 / 1050 (project) | 599.6 / 999.4 | 599.6 / 999.4 | 603.1 / 1005.2 | 597.4 / 995.8 |
-| Lowest start-up node (V) | at least -0.3 (project) | -0.008 | -0.008 | -0.011 | -0.006 |
-| Model against transistors (mV) | at most 2 | not built | not built | not built | not built |
+| Figure | Limit | Schematic, tt | Extracted, tt | Extracted, slow | Extracted, fast | Model, tt |
+|---|---|---|---|---|---|---|
+| VREF, 600 mV range (mV) | 594 to 606 at tt, 582 to 618 elsewhere | 599.91 | 599.91 | 602.58 | 595.59 | 599.90 |
+| VREF, 1000 mV range (mV) | 990 to 1010 at tt, 970 to 1030 elsewhere | 999.96 | 999.96 | 1004.41 | 992.76 | 999.95 |
+| AVDD current, 600 / 1000 mV (uA) | at most 64 at tt | 52.98 / 52.96 | 52.98 / 52.96 | 49.13 / 49.11 | 57.30 / 57.28 | |
+| AVDD current with EN low (nA) | at most 1000 (project) | | 0.093 | 0.027 | 14.98 | |
+| Sigma of VREF, 600 / 1000 mV, 30 samples (mV) | at most 9 / 15 | 4.75 / 7.68 (`make mismatch`) | 4.82 / 7.77 | not run | not run | |
+| Box TC, worst of 2.4, 3.0 and 3.6 V, 600 / 1000 mV (ppm/C) | at most 80 | 15.08 / 15.18 | 15.03 / 15.13 | 10.59 / 10.52 | 22.64 / 22.77 | 13.96 / 14.06 (3.0 V) |
+| PSRR at 10 kHz, 600 / 1000 mV (dB) | at least 40 | 62.5 / 58.1 | 62.7 / 58.3 | 60.3 / 55.9 | 55.9 / 51.4 | |
+| PSRR at 1 kHz, 600 / 1000 mV (dB, stretch) | at least 55 | 78.2 / 73.7 | 78.3 / 73.8 | 74.0 / 69.6 | 59.7 / 55.3 | |
+| Start-up to 1 %, worst of -40 and 105 C, 600 / 1000 mV (us) | at most 100 | 24.1 / 24.1 | 24.6 / 24.5 | 31.6 / 31.5 | 18.4 / 18.3 | |
+| Range toggle to 0.1 %, up / down (us) | at most 20 | 3.55 / 3.50 | 3.57 / 3.52 | 3.37 / 3.31 | 3.80 / 3.75 | |
+| Phase margin, core loop (deg) | at least 45 | 79.5 | 79.3 | 83.6 | 74.6 | |
+| Phase margin, buffer at 600 / 1000 mV (deg) | at least 45 | 71.9 / 69.7 | 72.0 / 69.9 | 71.6 / 70.9 | 68.5 / 65.8 | |
+| Highest VREF in start-up and after EN rises, 600 / 1000 mV (mV) | at most 630 / 1050 (project) | 599.6 / 999.4 | 599.7 / 999.6 | 603.1 / 1005.2 | 597.5 / 995.9 | |
+| Lowest start-up node (V) | at least -0.3 (project) | -0.008 | -0.008 | -0.011 | -0.005 | |
+| Model against transistors, -40 to 105 C, 600 / 1000 mV (mV) | at most 2 | | | | | 0.036 / 0.061 (tt), 0.040 / 0.067 (slow), 0.030 / 0.050 (fast) |
 
 The stretch TC at typical (at most 30 ppm/C) reads 13.78 and 13.87 ppm/C at 3.0 V on the
-extracted core. The sigma figures are 0.80 % and 0.78 % of nominal. The extracted core's
-wiring adds 2177 fF in all (617 fF on GATE, signoff's pex figure), and the schematic and
-extracted columns at tt differ by at most 0.5 us in start-up and 0.2 dB or 0.2 deg elsewhere. What is still open is listed in `signoff/pending`, and doc/long_runs.md
-holds the long runs (mismatch by device class, crossings, start-up over 30 samples).
+extracted core. The sigma figures are 0.80 % and 0.78 % of nominal, and 0.70 % and 0.69 %
+over 300 samples (`make sigma300`). The schematic column comes from runs made before the
+testbenches got their maximum time step and tolerance, and was not run again since. What is still open is listed in
+`signoff/pending`, and doc/long_runs.md holds the long runs (mismatch by device class,
+300 samples, crossings, start-up over 30 samples).
 
 ## Pins
 
@@ -121,7 +123,9 @@ The tests (pytest on the measurement code, then `signoff run` on each configurat
 
     make test
 
-One bench at one corner while working: `make sim BENCH=psrr CORNER=slow`.
+One bench at one corner while working: `make sim BENCH=psrr CORNER=slow`. `make model`
+compiles the Verilog-A model with OpenVAF into build/model/vildualref.osdi, and `make rules`
+measures the two kit rules on the drawn core.
 
 The long runs are make targets that CI does not run, recorded in doc/long_runs.md:
 `make mismatch` (sigma of VREF with one device class drawn at a time), `make sigma300`
@@ -130,10 +134,11 @@ at fast and 105 C) and `make crossings` (the crossings of process, supply and te
 
 ## Tools
 
-The flow needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
-pytest, KLayout's Python module (`$PYTHON_EXE`), Magic and Netgen, and `signoff`, the
-project's sign-off command. signoff runs the benches at every
-corner of the locked rows and judges each figure against the specification. Its last line
+The flow needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF, Python 3
+with pytest, KLayout's Python module (`$PYTHON_EXE`), Magic and Netgen, and `signoff`, the
+project's sign-off command. The datasheet's plots need matplotlib, which CI does not use.
+signoff runs the benches at every corner of the locked rows and judges each figure against
+the specification. Its last line
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
 failed is on the pending list.
 
@@ -142,10 +147,11 @@ failed is on the pending list.
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block, and the top level |
-| benches/ | ngspice testbenches of the whole circuit and of the core; benches/block/ holds block benches run by hand |
+| benches/ | ngspice testbenches of the whole circuit and of the core, and the model testbench; benches/block/ holds the block decks that the model testbench runs |
 | layout/ | the klayout.db script that draws the core |
+| model/ | the Verilog-A model of VREF |
 | sweeps/ | signoff configurations of the long runs, outside CI |
-| measure/ | the Python measurement code run after the benches (box TC, settling, loop gain) |
+| measure/ | the Python measurement code run after the benches (box TC, settling, loop gain, the model's fit and error, the kit-rule script) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the design review table, the record of design failures, the long runs and the picture of the drawn core |
+| doc/ | the datasheet, the design review table, the record of design failures, the long runs, and the plots with the scripts that draw them |

@@ -171,3 +171,12 @@ faulted loop, and ngspice's transient operating point then stalled. Nodesets on 
 core's nodes near the running state (VA, VB, VQ2, GATE, TAIL, STAGE1 and the load's gate)
 let the faulted circuit solve in 94 s, and pm_core reads -82 deg there. The design's own
 figures did not move (pm_core 74.57 deg at fast, as before).
+
+## npn straps too close to the emitter strips
+
+The first drawing tied each npn13G2's base to its collector with two Metal1 straps 0.20 um
+from the device's 0.7 um emitter strip over a 1.555 um run. Both lines are wider than
+0.3 um, so the space must be at least 0.22 um. signoff's DRC run of the kit's deck passed
+it, and the project's own rule script (`make rules`) found it at all 144 working devices. The
+straps now start 0.58 um from the device centre, 0.23 um from the emitter strip, and the
+core is clean in DRC and LVS again.

@@ -66,11 +66,18 @@ the corner's supply.
 
 ## 300 samples at tt
 
-`make sigma300` runs the vref testbench at tt with 300 fixed-seed samples on the extracted
-core. It was not run for this version of the circuit. One run of the vref testbench with
-the drawn core takes about two minutes on a loaded machine, so 300 samples need about an
-hour on eight cores, and that did not fit beside the CI run. The 30-sample figures are in
-the README.
+`make sigma300` runs the vref testbench at tt with 300 fixed-seed samples (seeds 1 to 300)
+on the extracted core, every device class drawn. All 300 samples ran.
+
+| Range | Mean | Sigma | Sigma of nominal | Least | Greatest | Limit on sigma |
+|---|---|---|---|---|---|---|
+| 600 mV | 599.18 mV | 4.20 mV | 0.70 % | 587.92 mV | 612.53 mV | 9 mV |
+| 1000 mV | 998.73 mV | 6.90 mV | 0.69 % | 980.80 mV | 1020.23 mV | 15 mV |
+
+The 30-sample figures of CI (seeds 1 to 30, 4.82 mV and 7.77 mV) are the higher ones, as
+expected from so few samples. The greatest sample, 612.5 mV, is 2.1 % above nominal, well
+inside the corner window of the vref rows (582 to 618 mV), so 3 sigma of mismatch fits in
+the window at tt.
 
 ## Start-up over 30 samples
 
