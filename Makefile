@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= vref
 CORNER ?= tt
 
-.PHONY: typical sim layout rules model test pytest signoff mismatch sigma300 startup30 crossings clean
+.PHONY: typical sim layout rules model test pytest signoff mismatch sigma300 startup30 grid crossings clean
 
 # whole circuit at typical: VREF and AVDD current in both ranges
 typical:
@@ -46,6 +46,10 @@ sigma300:
 
 startup30:
 	signoff run sweeps/vildualref_startup30.toml -j 8 --out build/signoff/startup30
+
+# VREF over supply and temperature from the tt model card, three points on transistors
+grid:
+	python3 benches/model_grid.py
 
 crossings:
 	signoff run sweeps/vildualref_crossings.toml -j 8 --out build/signoff/crossings

@@ -16,7 +16,7 @@ OSDI = ROOT / "build/model/vildualref.osdi"
 # decks on transistors and what each one must leave behind, longest first
 TRANSISTOR_DECKS = {
     "model_sweep.sp": ["sweep_600.dat", "sweep_1000.dat"],
-    "block/core_loop.sp": ["core_held.dat", "core_follow.dat", "core_supply_near.dat", "core_supply_far.dat"],
+    "block/core_loop.sp": ["core_held.dat", "core_follow.dat", "core_supply_lower.dat", "core_supply_upper.dat"],
     "block/npn_group.sp": ["npn_group.dat"],
     "block/resistors.sp": ["resistors.dat"],
     "block/buffer.sp": ["buffer_600.dat", "buffer_1000.dat"],

@@ -102,8 +102,8 @@ def curves(folder):
     # core in its own loop: offset, OUT leg and supply
     temperatures, (held, offset, supply) = sweep(folder, "core_held.dat", ["iout", "offset", "avdd"])
     runs = {"core_held.dat": [held]}
-    for name, vectors in (("core_follow.dat", ["iout", "va"]), ("core_supply_near.dat", ["iout", "avdd"]),
-                          ("core_supply_far.dat", ["iout", "avdd"])):
+    for name, vectors in (("core_follow.dat", ["iout", "va"]), ("core_supply_lower.dat", ["iout", "avdd"]),
+                          ("core_supply_upper.dat", ["iout", "avdd"])):
         other, runs[name] = sweep(folder, name, vectors)
         same_grid(temperatures, other, ("core_held.dat", name))
     for name, (currents, *_) in runs.items():
@@ -117,14 +117,14 @@ def curves(folder):
 
     # I_out / I_held - 1 = ksup dV + ksup2 dV^2 through the two supply steps
     found["ksup"], found["ksup2"] = (temperatures, []), (temperatures, [])
-    near, far = runs["core_supply_near.dat"], runs["core_supply_far.dat"]
+    lower, upper = runs["core_supply_lower.dat"], runs["core_supply_upper.dat"]
     for index, base in enumerate(held):
-        steps = [(volts[index] - supply[index], current[index] / base - 1.0) for current, volts in (near, far)]
-        (step_near, rise_near), (step_far, rise_far) = steps
-        if min(abs(step_near), abs(step_far), abs(step_far - step_near)) < 1e-3:
-            raise MeasureError("core_supply_near.dat and core_supply_far.dat need two distinct supply steps")
-        quadratic = (rise_far / step_far - rise_near / step_near) / (step_far - step_near)
-        found["ksup"][1].append(rise_near / step_near - quadratic * step_near)
+        steps = [(volts[index] - supply[index], current[index] / base - 1.0) for current, volts in (lower, upper)]
+        (step_lower, rise_lower), (step_upper, rise_upper) = steps
+        if min(abs(step_lower), abs(step_upper), abs(step_upper - step_lower)) < 1e-3:
+            raise MeasureError("core_supply_lower.dat and core_supply_upper.dat need two distinct supply steps")
+        quadratic = (rise_upper / step_upper - rise_lower / step_lower) / (step_upper - step_lower)
+        found["ksup"][1].append(rise_lower / step_lower - quadratic * step_lower)
         found["ksup2"][1].append(quadratic)
 
     # buffer

@@ -31,7 +31,7 @@ def write_blocks(folder, vbe=lambda t: 0.62 - 1.8e-3 * (t - ROOM)):
     table(folder, "core_follow.dat", [("iout", lambda t: 5e-6), ("va", lambda t: 0.6)])
 
     # I_out rises by 1e-4 dV - 2e-4 dV^2
-    for name, step in (("near", 0.3), ("far", 0.6)):
+    for name, step in (("lower", 0.6), ("upper", 1.2)):
         rise = 1e-4 * step - 2e-4 * step ** 2
         table(folder, f"core_supply_{name}.dat", [("iout", lambda t, rise=rise: 4.99e-6 * (1 + rise)),
                                                  ("avdd", lambda t, step=step: 2.4 + step)])
@@ -98,7 +98,7 @@ def test_worst_picked_in_both_orders(tmp_path, measure, cold, hot):
 
 
 @pytest.mark.parametrize("name", ["npn_group.dat", "resistors.dat", "core_held.dat", "core_follow.dat",
-                                  "core_supply_near.dat", "core_supply_far.dat", "buffer_600.dat",
+                                  "core_supply_lower.dat", "core_supply_upper.dat", "buffer_600.dat",
                                   "buffer_1000.dat"])
 def test_missing_block_output_fails(tmp_path, measure, name):
     write_blocks(tmp_path)

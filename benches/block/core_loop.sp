@@ -2,10 +2,10 @@
 .include header.spice
 .include cells.spice
 
-* supply and enable, stepped together for the supply runs. The steps go up from
-* 2.4 V and 3.0 V and down from 3.6 V, so every run stays in the supply range.
-.param step=0 follow=0 inward={vdd > 3.01 ? -1 : 1}
-vdd AVDD 0 {vdd + inward * step}
+* supply and enable, moved together for the supply runs. Those take the other
+* two of 2.4, 3.0 and 3.6 V, so the fitted quadratic spans the whole supply range.
+.param pick=0 follow=0 lower={vdd > 2.7 ? 2.4 : 3.0} upper={vdd < 3.3 ? 3.6 : 3.0}
+vdd AVDD 0 {pick == 1 ? lower : (pick == 2 ? upper : vdd)}
 ven EN AVDD 0
 venb ENB 0 0
 
@@ -44,22 +44,22 @@ let iout = i(viout)
 let va = v(VA)
 wrdata core_follow.dat iout va
 
-* IOUT at 1.0 V, AVDD 0.3 V and 0.6 V nearer 3.0 V
+* IOUT at 1.0 V, AVDD at the other two supplies
 alterparam follow=0
-alterparam step=0.3
+alterparam pick=1
 reset
 op
 dc temp -40 105 5
 let iout = i(viout)
 let avdd = v(AVDD)
-wrdata core_supply_near.dat iout avdd
+wrdata core_supply_lower.dat iout avdd
 
-alterparam step=0.6
+alterparam pick=2
 reset
 op
 dc temp -40 105 5
 let iout = i(viout)
 let avdd = v(AVDD)
-wrdata core_supply_far.dat iout avdd
+wrdata core_supply_upper.dat iout avdd
 .endc
 .end
