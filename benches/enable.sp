@@ -17,10 +17,11 @@ vdd1000 AVDD AVDD1000 0
 xdut1000 AVDD1000 0 EN RANGE1000 VREF1000 vildualref
 xload1000 VREF1000 0 cap_cmim w=81.6u l=81.6u
 
-* Keep ngspice's default truncation-error tolerance here. The project's tighter one stalled
-* the cold runs in an npn13G2 3 ns into the second rising edge of EN.
+* Keep ngspice's default truncation-error tolerance and a 200 ns step here. The project's
+* tighter tolerance stalled the cold runs in an npn13G2 3 ns into the second rising edge of
+* EN, and a 1 us step stalled the tail_pulled_up fault 22 us after it.
 .options trtol=7
-.tran 10n 320u 0 1u
+.tran 10n 320u 0 200n
 
 .control
 set num_threads=1

@@ -1,5 +1,7 @@
 # Generates the datasheet's curves (doc/curve_*.png) from the folders that a signoff run wrote.
-# Run after `signoff run signoff/vildualref.toml`: python3 doc/plot_curves.py [SPEC_FOLDER]
+# Run after `signoff run signoff/vildualref.toml` and `make grid`:
+# python3 doc/plot_curves.py [SPEC_FOLDER [GRID_FOLDER]]
+import csv
 import math
 import sys
 from pathlib import Path
@@ -13,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.wrdata import read_table  # noqa: E402
 
 SPEC = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/vildualref/spec")
+GRID = Path(sys.argv[2] if len(sys.argv) > 2 else "build/grid")
 DOC = Path(__file__).resolve().parent
 CORNERS = {"tt": "tt, 3.0 V", "slow": "slow, 2.4 V", "fast": "fast, 3.6 V"}
 # the tc bench runs each corner at three supplies; take the corner's own
@@ -87,3 +90,27 @@ side.set_ylabel("VREF (mV)")
 side.set_title("RANGE high at 150 us and low at 250 us, tt")
 side.grid(True, alpha=0.3)
 save(figure, "curve_toggle.png")
+
+# VREF against supply from the model, with the transistor points
+path = GRID / "plot.csv"
+if not path.is_file():
+    sys.exit(f"plot_curves: {path} is missing; run make grid first")
+with open(path) as stream:
+    rows = list(csv.DictReader(stream))
+figure, axes = plt.subplots(1, 2, figsize=SIZE)
+for side, range_mv in zip(axes, ("600", "1000")):
+    for temperature in ("-40", "27", "105"):
+        points = [(float(r["avdd_v"]), float(r["vref_mv"])) for r in rows
+                  if r["source"] == "model" and r["range_mv"] == range_mv and r["temp_c"] == temperature]
+        if not points:
+            sys.exit(f"plot_curves: {path} has no model curve at {temperature} C, {range_mv} mV")
+        line, = side.plot(*zip(*points), label=f"model, {temperature} C")
+        for r in rows:
+            if r["source"] == "transistors" and r["range_mv"] == range_mv and r["temp_c"] == temperature:
+                side.plot(float(r["avdd_v"]), float(r["vref_mv"]), "o", color=line.get_color())
+    side.set_title(f"{range_mv} mV range, tt")
+    side.set_xlabel("AVDD (V)")
+    side.grid(True, alpha=0.3)
+axes[0].set_ylabel("VREF (mV)")
+axes[0].legend(fontsize=8)
+save(figure, "curve_vref_supply.png")

@@ -158,7 +158,10 @@ of ngspice's 7 passed all 9, so the project's simulation options carry trtol=1. 
 then stalled the enable bench in the cold runs (slow, and fast at -40 C), 3 ns into the
 second rising edge of EN, where the default tolerance had passed all nine runs. Removing the
 dummy npn13G2 devices, a larger gmin or a shunt on every node did not help there, and a
-50 ns edge did. The enable deck keeps the default tolerance. These are numerical
+50 ns edge did. The enable deck keeps the default tolerance. With it, the planted fault
+tail_pulled_up stalled at tt 22 us after the same edge, so it was not caught. The default
+tolerance with a 200 ns maximum step passed all nine enable runs and the fault's three,
+and the enable deck uses it. These are numerical
 properties of the npn13G2 model with self-heating at zero current and -40 C, and we found
 no setting that is robust on its own, so each bench is held to the one that passes every
 run of the sign-off.
