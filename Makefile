@@ -46,6 +46,7 @@ sigma300:
 
 startup30:
 	signoff run sweeps/vildualref_startup30.toml -j 8 --out build/signoff/startup30
+	signoff run sweeps/vildualref_startup30_fast.toml -j 8 --out build/signoff/startup30_fast
 
 # VREF over supply and temperature from the tt model card, three points on transistors
 grid:

@@ -81,19 +81,20 @@ the window at tt.
 
 ## Start-up over 30 samples
 
-`make startup30` runs sweeps/vildualref_startup30.toml: the startup testbench with 30
-fixed-seed mismatch samples at the slow corner (-40 C) and at the fast corner (105 C), on
-the schematic. Each row must hold in every sample. The run was stopped after the slow
-corner's 30 samples, because the fast corner's would not have finished beside the CI run,
-so the fast corner was not run. The slow corner's figures come from the post-script and
-run logs of those 30 samples.
+`make startup30` runs the startup testbench with 30 fixed-seed mismatch samples (seeds 1 to
+30) at the slow corner (-40 C) and at the fast corner (105 C), on the schematic. signoff
+draws samples at the first corner of a configuration only, so each corner has its own
+configuration (sweeps/vildualref_startup30.toml and sweeps/vildualref_startup30_fast.toml,
+which share sweeps/startup30_common.toml). Each row must hold in every sample, and both
+configurations read SIGNOFF PASS. The figures come from the post-script and run logs of
+the samples.
 
-| Figure, slow corner, -40 C, 30 samples | Least | Mean | Greatest | Limit |
-|---|---|---|---|---|
-| Start-up to 1 %, 600 mV (us) | 27.64 | 28.73 | 30.17 | at most 100 |
-| Start-up to 1 %, 1000 mV (us) | 27.71 | 28.66 | 29.82 | at most 100 |
-| VA - VB at release, 600 mV copy (mV) | 23.29 | 24.49 | 25.86 | at least 15 |
-| VREF at 300 us, 600 mV (mV) | 594.85 | 602.03 | 609.10 | |
-| VREF at 300 us, 1000 mV (mV) | 994.16 | 1005.12 | 1019.17 | |
+| Figure, 30 samples | Slow, -40 C: least / mean / greatest | Fast, 105 C: least / mean / greatest | Limit |
+|---|---|---|---|
+| Start-up to 1 %, 600 mV (us) | 27.64 / 28.73 / 30.17 | 17.49 / 18.03 / 18.70 | at most 100 |
+| Start-up to 1 %, 1000 mV (us) | 27.70 / 28.66 / 29.82 | 17.37 / 17.94 / 18.40 | at most 100 |
+| VA - VB at release, 600 mV copy (mV) | 23.28 / 24.48 / 25.85 | 39.09 / 40.41 / 41.36 | at least 15 |
+| VREF at 300 us, 600 mV (mV) | 594.85 / 602.03 / 609.10 | 585.82 / 594.49 / 602.85 | |
+| VREF at 300 us, 1000 mV (mV) | 994.16 / 1005.12 / 1019.17 | 978.54 / 994.79 / 1011.64 | |
 
 Every sample started, and none came near the limits.

@@ -1,0 +1,184 @@
+# vildualref datasheet
+
+vildualref is an untrimmed bandgap reference for the analog domain of a microcontroller on
+IHP SG13G2. It gives a buffered 600 mV or 1000 mV VREF, picked by the RANGE pin, from a
+single AVDD supply of 2.4 V to 3.6 V over -40 C to 105 C. It needs no outside bias or
+reference, and VREF drives up to 10 pF (the ADC reference buffer and the brown-out
+comparator). Every MOS is a thick-oxide sg13_hv device.
+
+The core is a current-mode (Banba) bandgap. An error amplifier holds VA = VB, so each of
+the two core legs carries I = VBE1/R1 + VT ln 8/R0, the CTAT current of Q1 (16 npn13G2)
+across R1 plus the PTAT current set by the VBE difference of Q1 and Q2 (128 npn13G2) across
+R0. A third leg copies I into an rppd string, and a transmission gate picks the 600 mV tap
+or the 1000 mV top of the string. A two-stage Miller buffer copies the tap onto VREF. A
+self-biased start-up kicks the core out of its zero-current state and lets go once the
+core conducts. With EN low every block is off, VREF is pulled to AVSS and only leakage
+flows.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| AVDD | supply | 2.4 V to 3.6 V |
+| AVSS | supply | ground |
+| EN | input, AVDD level | high enables the IP, low disables it and pulls VREF to AVSS |
+| RANGE | input, AVDD level | low selects 600 mV, high selects 1000 mV |
+| VREF | output | buffered reference, for a capacitive load of up to 10 pF |
+
+EN and RANGE are static pins. Each drives one thick-oxide inverter pair, so they can be
+driven from any AVDD-level logic.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| AVDD | 2.4 | 3.0 | 3.6 | V |
+| Junction temperature | -40 | 27 | 105 | C |
+| Load on VREF | | | 10 | pF |
+| AVDD ramp at power-up (tested) | | 10 | | us from 0 V to 2.4 V |
+
+## Electrical characteristics
+
+Every figure is from transistors in ngspice, with the core simulated from its extracted
+layout and the other blocks from their schematics (they are not drawn). The figures come
+from `signoff run signoff/vildualref.toml` on this version of the circuit, from the folder
+it writes (build/signoff/vildualref/spec), unless the source column names another run.
+The corners are tt (3.0 V, 27 C), slow (ss MOS, wcs passives and HBT, 2.4 V, -40 C) and
+fast (ff MOS, bcs, 3.6 V, 105 C). The worst column gives the corner that is closest to the
+limit.
+
+| Parameter | Conditions | Limit | tt | Worst | Source |
+|---|---|---|---|---|---|
+| VREF, 600 mV range | 3.0 V, 27 C | 594 to 606 mV | 599.91 mV | | extracted core |
+| VREF, 1000 mV range | 3.0 V, 27 C | 990 to 1010 mV | 999.96 mV | | extracted core |
+| VREF, 600 mV range | every corner | 582 to 618 mV | 599.91 mV | 595.59 mV (fast) | extracted core |
+| VREF, 1000 mV range | every corner | 970 to 1030 mV | 999.96 mV | 992.76 mV (fast) | extracted core |
+| Sigma of VREF, 600 / 1000 mV | 3.0 V, 27 C, 30 fixed-seed samples | at most 9 / 15 mV | 4.82 / 7.77 mV | | extracted core |
+| Box-method TC, 600 mV range | -40 to 105 C, at 2.4, 3.0 and 3.6 V | at most 80 ppm/C | 15.03 ppm/C | 22.64 ppm/C (fast, 3.6 V) | extracted core |
+| Box-method TC, 1000 mV range | -40 to 105 C, at 2.4, 3.0 and 3.6 V | at most 80 ppm/C | 15.13 ppm/C | 22.77 ppm/C (fast, 3.6 V) | extracted core |
+| Box-method TC at typical (stretch), 600 / 1000 mV | tt, 3.0 V | at most 30 ppm/C | 13.78 / 13.87 ppm/C | | extracted core |
+| PSRR at 10 kHz, 600 / 1000 mV | 10 pF load | at least 40 dB | 62.7 / 58.3 dB | 55.9 / 51.4 dB (fast) | extracted core |
+| PSRR at 1 kHz (stretch), 600 / 1000 mV | 10 pF load | at least 55 dB | 78.3 / 73.8 dB | 59.7 / 55.3 dB (fast) | extracted core |
+| Start-up to 1 % of final, 600 mV range | AVDD 0 to 2.4 V in 10 us, -40 and 105 C | at most 100 us after the ramp | 24.59 us | 31.56 us (slow, 105 C) | extracted core |
+| Start-up to 1 % of final, 1000 mV range | as above | at most 100 us | 24.55 us | 31.52 us (slow, 105 C) | extracted core |
+| Range toggle to 0.1 %, 600 to 1000 mV | 10 pF load | at most 20 us | 3.57 us | 3.80 us (fast) | extracted core |
+| Range toggle to 0.1 %, 1000 to 600 mV | 10 pF load | at most 20 us | 3.52 us | 3.75 us (fast) | extracted core |
+| Phase margin, core loop | | at least 45 deg | 79.3 deg | 74.6 deg (fast) | extracted core |
+| Phase margin, buffer, 600 / 1000 mV | 10 pF load | at least 45 deg | 72.0 / 69.9 deg | 68.5 / 65.8 deg (fast) | extracted core |
+| AVDD current, 600 / 1000 mV | 3.0 V, 27 C | at most 64 uA | 52.98 / 52.96 uA | | extracted core |
+| Model against transistors, 600 mV range | -40 to 105 C, every corner | at most 2 mV | 0.036 mV | 0.040 mV (slow) | model and extracted core |
+| Model against transistors, 1000 mV range | -40 to 105 C, every corner | at most 2 mV | 0.061 mV | 0.067 mV (slow) | model and extracted core |
+
+The tt column of the TC rows is the worst of the three supplies at tt. The start-up
+testbench ramps AVDD to 2.4 V at every corner. The project also holds figures of its own
+that the specification does not list (the design review's cases). Among them, VREF never
+rises above 603.1 mV or 1005.2 mV, neither during the AVDD ramp nor after EN rises, at any
+corner and at both temperature ends (slow, 105 C, is the highest), and no start-up node
+falls below -0.011 V.
+
+## Supply current
+
+| Mode | tt, 3.0 V, 27 C | slow, 2.4 V, -40 C | fast, 3.6 V, 105 C |
+|---|---|---|---|
+| Enabled, 600 mV range | 52.98 uA | 49.13 uA | 57.30 uA |
+| Enabled, 1000 mV range | 52.96 uA | 49.11 uA | 57.28 uA |
+| Disabled (EN low), per IP | 0.093 nA | 0.027 nA | 14.98 nA |
+
+The enabled currents are from the vref testbench and the disabled ones from the enable
+testbench, both in the sign-off run. The disabled current is leakage and is held to at most
+1 uA at every corner by a project row.
+
+## Mismatch
+
+Each sample draws the kit's mismatch of every MOS, npn13G2, rppd and MIM device with a fixed
+seed, on the extracted core at tt.
+
+| Run | Samples | Sigma, 600 mV | Sigma, 1000 mV | Range of samples, 600 mV | Range of samples, 1000 mV |
+|---|---|---|---|---|---|
+| sign-off (`signoff run`) | 30 (seeds 1 to 30) | 4.82 mV (0.80 %) | 7.77 mV (0.78 %) | | |
+| `make sigma300` | 300 (seeds 1 to 300) | 4.20 mV (0.70 %) | 6.90 mV (0.69 %) | 587.9 to 612.5 mV | 980.8 to 1020.2 mV |
+
+The limit is 1.5 % of nominal (9 mV and 15 mV). doc/long_runs.md splits the spread by device
+class.
+
+## The model
+
+model/vildualref.va is a Verilog-A model of VREF against temperature, supply and range,
+compiled with OpenVAF (`make model`). Each core leg carries VBE1/R1 + eta VT ln 8/R0, the
+OUT leg copies it into the string and RANGE picks the tap. The model adds the amplifier's
+and the buffer's offsets, the start-up replica's base current, the OUT leg's output
+conductance and a supply term. The model testbench (benches/model.py) fits these parameters
+at each corner from block simulations alone (one Q1 group in an ideal PTAT loop, the rppd
+ratios, the core in its own loop with IOUT held, the buffer) and then compares the model with
+the whole circuit over -40 to 105 C. The largest difference is 0.067 mV (table above).
+
+## Line regulation
+
+The line regulation comes from the model fitted at tt. `make grid` runs it over AVDD from
+2.4 V to 3.6 V in 0.1 V steps at -40 C to 105 C, both ranges, and checks it against the
+transistors (extracted core) at three points of that grid.
+
+| Figure | 600 mV range | 1000 mV range |
+|---|---|---|
+| (VREF at 3.6 V - VREF at 2.4 V) / 1.2 V, 27 C | 0.032 mV/V (0.0053 %/V) | 0.053 mV/V (0.0053 %/V) |
+| The same, over -40 C to 105 C | -0.025 to 0.045 mV/V | -0.042 to 0.075 mV/V |
+| Largest change of VREF over 2.4 V to 3.6 V, 27 C | 0.10 mV | 0.17 mV |
+| Largest change of VREF over 2.4 V to 3.6 V, any temperature | 0.16 mV (105 C) | 0.26 mV (105 C) |
+| Model against transistors at 2.4 V and -40 C, 3.0 V and 27 C, 3.6 V and 105 C | -4, -3 and -21 uV | -7, -5 and -36 uV |
+
+VREF is highest near 3.0 V, so the end-to-end slope understates the change over the supply
+range, and the table gives both.
+
+## Area
+
+The drawn core (the npn array, R0, R1A and R1B, the three mirror legs, and the error
+amplifier's input pair with its load) measures 291.0 um by 118.0 um, and signoff's area
+figure is 34346 um2. The other blocks (error amplifier second stage and compensation,
+start-up, string, buffer and control) are not drawn. Their devices take about 19400 um2
+(gate areas, MIM capacitors, and three times the drawn area of each resistor to allow for
+spacing), most of it in the two Miller capacitors (6400 um2 and 2916 um2). At twice that
+for wells, wiring and spacing, the whole IP would take about 0.073 mm2. This is an
+estimate from the device sizes and not a drawing.
+
+## Curves
+
+VREF against temperature at each corner's own supply (tc testbench, extracted core):
+
+![VREF against temperature](curve_vref_temperature.png)
+
+PSRR against frequency into 10 pF (psrr testbench, extracted core):
+
+![PSRR](curve_psrr.png)
+
+Start-up at the slow corner and -40 C, AVDD ramped from 0 to 2.4 V in 10 us (startup
+testbench, extracted core). VREF first rises to about two thirds of its final value and
+rings there for about 10 us, then settles to its final value from below:
+
+![start-up](curve_startup.png)
+
+Range toggle at tt (toggle testbench, extracted core):
+
+![range toggle](curve_toggle.png)
+
+VREF against AVDD at tt from the model at -40 C, 27 C and 105 C, with the three transistor
+points (`make grid`):
+
+![VREF against supply](curve_vref_supply.png)
+
+The drawn core:
+
+![drawn core](vildualref_core.png)
+
+The curves are drawn by doc/plot_curves.py from the folders of the sign-off run and of
+`make grid`, and the core by doc/plot_layout.py from its GDS.
+
+## Not run
+
+- No block outside the core is drawn, so the area of the IP is an estimate, and the
+  wiring between blocks is an estimated capacitance.
+- Noise was not simulated.
+- The crossings of process, supply and temperature (doc/long_runs.md) ran on the schematic,
+  not on the extracted core.
+- Start-up over 30 mismatch samples (`make startup30`) ran on the schematic.
+- Mismatch was run at tt only.
+- The AVDD current was simulated in each range and with EN low, not during a range toggle.
