@@ -41,7 +41,7 @@ datasheet, doc/datasheet.md, gives every figure with its conditions and its curv
 | VREF, 600 mV range (mV) | 594 to 606 at tt, 582 to 618 elsewhere | 599.91 | 599.91 | 602.58 | 595.59 | 599.90 |
 | VREF, 1000 mV range (mV) | 990 to 1010 at tt, 970 to 1030 elsewhere | 999.96 | 999.96 | 1004.41 | 992.76 | 999.95 |
 | AVDD current, 600 / 1000 mV (uA) | at most 64 at tt | 52.98 / 52.96 | 52.98 / 52.96 | 49.13 / 49.11 | 57.30 / 57.28 | |
-| AVDD current with EN low (nA) | at most 1000 (project) | | 0.093 | 0.027 | 14.98 | |
+| AVDD current with EN low (nA) | at most 1000 (project) | | 0.093 | 0.026 | 14.98 | |
 | Sigma of VREF, 600 / 1000 mV, 30 samples (mV) | at most 9 / 15 | 4.75 / 7.68 (`make mismatch`) | 4.82 / 7.77 | not run | not run | |
 | Box TC, worst of 2.4, 3.0 and 3.6 V, 600 / 1000 mV (ppm/C) | at most 80 | 15.08 / 15.18 | 15.03 / 15.13 | 10.59 / 10.52 | 22.64 / 22.77 | 13.96 / 14.06 (3.0 V) |
 | PSRR at 10 kHz, 600 / 1000 mV (dB) | at least 40 | 62.5 / 58.1 | 62.7 / 58.3 | 60.3 / 55.9 | 55.9 / 51.4 | |
@@ -130,7 +130,8 @@ measures the two kit rules on the drawn core.
 The long runs are make targets that CI does not run, recorded in doc/long_runs.md:
 `make mismatch` (sigma of VREF with one device class drawn at a time), `make sigma300`
 (300 samples at tt), `make startup30` (30 samples of the start-up at slow and -40 C and
-at fast and 105 C) and `make crossings` (the crossings of process, supply and temperature).
+at fast and 105 C), `make crossings` (the crossings of process, supply and temperature) and
+`make grid` (VREF over supply and temperature from the model, with three transistor points).
 
 ## Tools
 

@@ -33,7 +33,7 @@ driven from any AVDD-level logic.
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
 | AVDD | 2.4 | 3.0 | 3.6 | V |
-| Junction temperature | -40 | 27 | 105 | C |
+| Temperature | -40 | 27 | 105 | C |
 | Load on VREF | | | 10 | pF |
 | AVDD ramp at power-up (tested) | | 10 | | us from 0 V to 2.4 V |
 
@@ -82,7 +82,7 @@ falls below -0.011 V.
 |---|---|---|---|
 | Enabled, 600 mV range | 52.98 uA | 49.13 uA | 57.30 uA |
 | Enabled, 1000 mV range | 52.96 uA | 49.11 uA | 57.28 uA |
-| Disabled (EN low), per IP | 0.093 nA | 0.027 nA | 14.98 nA |
+| Disabled (EN low), per IP | 0.093 nA | 0.026 nA | 14.98 nA |
 
 The enabled currents are from the vref testbench and the disabled ones from the enable
 testbench, both in the sign-off run. The disabled current is leakage and is held to at most
@@ -182,3 +182,7 @@ The curves are drawn by doc/plot_curves.py from the folders of the sign-off run 
 - Start-up over 30 mismatch samples (`make startup30`) ran on the schematic.
 - Mismatch was run at tt only.
 - The AVDD current was simulated in each range and with EN low, not during a range toggle.
+- Three findings of the design review stay open (doc/design_review.rst). The start-up
+  replica has little margin at ff, 3.6 V and -40 C (F1), VREF overshoots to 681 mV on
+  recovery from a brown-out to 1.0 V (F2, schematic, no testbench), and VREF rings during
+  start-up at -40 C (F3).

@@ -98,3 +98,23 @@ the samples.
 | VREF at 300 us, 1000 mV (mV) | 994.16 / 1005.12 / 1019.17 | 978.54 / 994.79 / 1011.64 | |
 
 Every sample started, and none came near the limits.
+
+## VREF over supply and temperature from the model
+
+`make grid` runs the Verilog-A model with its tt fit (from the model testbench's run
+folder of the sign-off run) over AVDD from 2.4 V to 3.6 V in 0.1 V steps at 31 temperatures
+from -40 C to 105 C, both ranges, and runs the vref testbench on transistors (extracted
+core, tt) at three points of the grid. It wrote build/grid/vref_grid.csv and printed:
+
+| Figure | 600 mV range | 1000 mV range |
+|---|---|---|
+| Line regulation at 27 C, (VREF at 3.6 V - VREF at 2.4 V) / 1.2 V | 0.032 mV/V | 0.053 mV/V |
+| Line regulation over temperature | -0.025 (105 C) to 0.045 (-40 C) mV/V | -0.042 to 0.075 mV/V |
+| Model minus transistors, 2.4 V and -40 C | -4.4 uV | -7.2 uV |
+| Model minus transistors, 3.0 V and 27 C | -3.0 uV | -5.0 uV |
+| Model minus transistors, 3.6 V and 105 C | -21.3 uV | -35.5 uV |
+
+A first version of the model fitted its supply term from two steps above 3.0 V only and
+read 0.195 mV/V at 27 C, six times the transistors' figure (0.032 mV/V, from
+`python3 benches/model_grid.py --ends`, which runs the transistors at both supply ends at
+-40, 27 and 105 C). The core's supply runs now take the other two of 2.4, 3.0 and 3.6 V.
