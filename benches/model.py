@@ -15,7 +15,7 @@ OSDI = ROOT / "build/model/vildualref.osdi"
 
 # decks on transistors and what each one must leave behind, longest first
 TRANSISTOR_DECKS = {
-    "model_sweep.sp": ["sweep_600.dat", "sweep_1000.dat"],
+    "tc.sp": ["tc_600.dat", "tc_1000.dat"],
     "block/core_loop.sp": ["core_held.dat", "core_follow.dat", "core_supply_lower.dat", "core_supply_upper.dat"],
     "block/npn_group.sp": ["npn_group.dat"],
     "block/resistors.sp": ["resistors.dat"],
@@ -54,6 +54,10 @@ def place(deck, folder, header, netlist):
     text = (ROOT / "benches" / deck).read_text()
     text = re.sub(r"(?m)^\.include header\.spice$", f'.include "{header}"', text)
     text = re.sub(r"(?m)^\.include cells\.spice$", f'.include "{netlist}"', text)
+
+    # the tc testbench names the top level, whose leaf cells come from the netlist here
+    text = re.sub(r"(?m)^\.include \.\./cells/vildualref\.spice$",
+                  f'.include "{header}"\n.include "{netlist}"\n.include top.spice', text)
     name = deck.replace("/", "_")
     (folder / name).write_text(text)
     return name

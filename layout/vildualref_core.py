@@ -139,6 +139,8 @@ def npn_array():
             if group(row, column) is None:
                 rect("Metal1", x - 0.975, y - 1.26, x + 0.975, y + 1.25)
             else:
+                # base-collector straps, 0.23 um clear of the 0.7 um emitter strip,
+                # because both are wide lines on Metal1
                 for side in (-1, 1):
                     rect("Metal1", x + side * 0.58, y - 1.26, x + side * 0.975, y + 1.25)
                 cuts("Via1", x - 0.9, y + 1.035, x + 0.9, y + 1.225)

@@ -159,10 +159,10 @@ def error(folder):
     figures, problems = [], []
     for name in RANGES:
         try:
-            temperatures, (vref, ptat) = sweep(folder, f"sweep_{name}.dat", ["vref", "ptat"])
-            check_running(f"sweep_{name}.dat", temperatures, ptat, "C")
+            temperatures, (vref, ptat) = sweep(folder, f"tc_{name}.dat", ["vref", "ptat"])
+            check_running(f"tc_{name}.dat", temperatures, ptat, "C")
             model_temperatures, (model,) = sweep(folder, f"model_{name}.dat", ["vref"])
-            same_grid(temperatures, model_temperatures, (f"sweep_{name}.dat", f"model_{name}.dat"))
+            same_grid(temperatures, model_temperatures, (f"tc_{name}.dat", f"model_{name}.dat"))
             worst, _ = worst_error(model, vref)
             figures.append((f"model_err_{name}_mv", worst * 1e3))
         except MeasureError as problem:

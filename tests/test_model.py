@@ -40,7 +40,7 @@ def write_blocks(folder, vbe=lambda t: 0.62 - 1.8e-3 * (t - ROOM)):
 
 
 def write_sweeps(folder, range_mv, transistors, model, step=5.0):
-    table(folder, f"sweep_{range_mv}.dat", [("vref", transistors), ("ptat", lambda t: 0.054)], step)
+    table(folder, f"tc_{range_mv}.dat", [("vref", transistors), ("ptat", lambda t: 0.054)], step)
     table(folder, f"model_{range_mv}.dat", [("vref", model)], step)
 
 
@@ -152,8 +152,8 @@ def test_missing_model_run_drops_that_range(tmp_path, measure):
 def test_truncated_transistor_sweep_fails(tmp_path, measure):
     write_sweeps(tmp_path, "600", lambda t: 0.6, lambda t: 0.6)
     write_sweeps(tmp_path, "1000", lambda t: 1.0, lambda t: 1.0)
-    text = (tmp_path / "sweep_600.dat").read_text()
-    (tmp_path / "sweep_600.dat").write_text(text[:-10])
+    text = (tmp_path / "tc_600.dat").read_text()
+    (tmp_path / "tc_600.dat").write_text(text[:-10])
     status, figures, _, error = measure("model", "error", tmp_path)
     assert status == 1
     assert list(figures) == ["model_err_1000_mv"]
@@ -172,7 +172,7 @@ def test_model_on_other_temperatures_fails(tmp_path, measure):
 def test_core_off_in_the_sweep_fails(tmp_path, measure):
     write_sweeps(tmp_path, "600", lambda t: 0.6, lambda t: 0.6)
     write_sweeps(tmp_path, "1000", lambda t: 1.0, lambda t: 1.0)
-    table(tmp_path, "sweep_1000.dat", [("vref", lambda t: 1.0), ("ptat", lambda t: 0.001 if t < -30 else 0.05)])
+    table(tmp_path, "tc_1000.dat", [("vref", lambda t: 1.0), ("ptat", lambda t: 0.001 if t < -30 else 0.05)])
     status, figures, _, error = measure("model", "error", tmp_path)
     assert status == 1
     assert list(figures) == ["model_err_600_mv"]
