@@ -1,6 +1,6 @@
 * vildualref VREF buffer, two-stage Miller with PMOS input
 
-.subckt vildualref_buffer AVDD AVSS GATE SEL FB VREF EN ENB
+.subckt vildualref_buffer AVDD AVSS GATE SEL FB VREF EN ENB HOLD
 
 * bias mirrors on GATE
 xtail tail GATE AVDD AVDD sg13_hv_pmos w=80u l=4u ng=8 as=27.2p ad=27.2p ps=165.44u pd=165.44u $ 8 core fingers, 3.84 uA
@@ -28,14 +28,9 @@ xoff_stage1 stage1 ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p
 xoff_vref VREF ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L
 
 * start-up hold
-* Until TMR has charged, HOLD shorts stage1 to the mirror and VREF to AVSS.
-* The Miller capacitor then starts from the driver's working gate voltage,
-* not from AVSS, which is what made VREF overshoot in the 600 mV range.
-xtmr TMR GATE AVDD AVDD sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ timer current, 1/50 leg
-xclr TMR ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L
-xctmr TMR AVSS cap_cmim w=8u l=8u $ 96 fF, hold of a few us
-xholdp HOLD TMR AVDD AVDD sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, small crossing current
-xholdn HOLD TMR AVSS AVSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, small crossing current
+* While HOLD is high, stage1 is shorted to the mirror and VREF to AVSS. The
+* Miller capacitor then starts from the driver's working gate voltage, not
+* from AVSS, which is what made VREF overshoot in the 600 mV range.
 xshort stage1 HOLD mirror AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L
 xhold VREF HOLD AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L
 

@@ -1,5 +1,5 @@
-* vildualref_startup: weak self-biased kick on GATE, released by a replica of one eighth of Q1
-.subckt vildualref_startup AVDD AVSS GATE VA EN ENB
+* vildualref_startup: kick on GATE, latched release, and the hold that keeps VREF at AVSS until the core regulates
+.subckt vildualref_startup AVDD AVSS GATE VA STAGE1 EN ENB HOLD
 
 * weak reference
 * The 200 um device keeps its gate on AVSS and is switched at its drain, so
@@ -22,8 +22,48 @@ xqr_1 QC VA AVSS AVSS npn13G2 $ one eighth of Q1
 xqr_2 QC VA AVSS AVSS npn13G2 $ one eighth of Q1
 
 * kick, current-limited by its length
-xmk GATE SENSE AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, kick current limit
+* SENSE is held at AVDD while disabled, so the kick is armed before EN rises
+* and the series switch alone keeps it off.
+xmk GATE SENSE KICK AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, kick current limit
+xmke KICK EN AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L
+xmsu SENSE EN AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L
 
-* disable
-xmds SENSE ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L
+* release latch
+* Once SENSE has stayed low for about 10 us, KOFF holds it at AVSS, so the
+* kick and the replica can't ring against each other. Until then the kick
+* lets go gradually as before. KOFF is pulled up only by a copy of the core's
+* current, and leaks away when the core stops, which re-arms the kick after
+* a brown-out deep enough to stop the core.
+xmlc LATCHS GATE AVDD AVDD sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/200 leg, about 24 nA
+xmlp KOFF SENSE LATCHS AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inverter, current-starved
+xmln KOFF SENSE AVSS AVSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inverter
+xmll KOFF WMID AVSS AVSS sg13_hv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 2 nA leak, a tenth of xmlc
+xckoff KOFF AVSS cap_cmim w=15u l=15u $ 0.34 pF, 10 us at 24 nA to the latch threshold
+xml SENSE KOFF AVSS AVSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ latch, far above the weak pull-up
+
+* regulation sense
+* A scaled copy of the second stage (xm2 of the erramp, 30u/30u at 2.4 uA)
+* against a GATE copy of a fifth of its current. UNREG rises when STAGE1
+* falls 70 to 100 mV below its working level, as it does while the supply is
+* too low for the GATE driver.
+xmup UNREG GATE AVDD AVDD sg13_hv_pmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 32 nA
+xmun UNREG STAGE1 AVSS AVSS sg13_hv_nmos w=2u l=30u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ xm2's L, about 160 nA when regulating
+xmud UNREG ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L
+
+* hold timer
+* TMR restarts from AVSS while the kick is on, while the loop is out of
+* regulation and while disabled. The delay outlasts the core's settling.
+xmt TMR GATE AVDD AVDD sg13_hv_pmos w=1u l=12u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/300 leg, about 16 nA
+xct TMR AVSS cap_cmim w=26u l=26u $ 1 pF, 30 to 40 us to the HOLD threshold
+xmtk TMR SENSE AVSS AVSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ restart while the kick is on
+xmtu TMR UNREG AVSS AVSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ restart out of regulation
+xmte TMR ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L
+
+* HOLD, sharpened by two more inverters, so the buffer lets go at once
+xmh1p TMRB TMR AVDD AVDD sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, threshold near one VTH
+xmh1n TMRB TMR AVSS AVSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ threshold near one VTH
+xmh2p HOLDB TMRB AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L
+xmh2n HOLDB TMRB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L
+xmh3p HOLD HOLDB AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L
+xmh3n HOLD HOLDB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L
 .ends vildualref_startup
