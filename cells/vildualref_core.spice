@@ -83,11 +83,9 @@ xmia STAGE1 VA TAIL TAIL sg13_hv_pmos w=160u l=10u ng=8 as=36.4p ad=30.4p ps=203
 xmib LOADG VB TAIL TAIL sg13_hv_pmos w=160u l=10u ng=8 as=36.4p ad=30.4p ps=203.64u pd=163.04u $ 1600 um2, weak inversion
 
 * NMOS load
-xmla STAGE1 LOADG AVSS AVSS sg13_hv_nmos w=30u l=30u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u $ 900 um2, gm below the pair's
-xmlb LOADG LOADG AVSS AVSS sg13_hv_nmos w=30u l=30u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u $ 900 um2, gm below the pair's
-* The row-end dummies share their drain strips with xmlb, so LVS needs them here.
-xmld1 LOADG AVSS AVSS AVSS sg13_hv_nmos w=15u l=30u ng=1 as=5.1p ad=2.85p ps=30.68u pd=15.38u $ one load finger, held off at a row end
-xmld2 LOADG AVSS AVSS AVSS sg13_hv_nmos w=15u l=30u ng=1 as=5.1p ad=2.85p ps=30.68u pd=15.38u $ one load finger, held off at a row end
+* Each load's drains are the outer strips of two diffusions, its source the strip between its fingers.
+xmla STAGE1 LOADG AVSS AVSS sg13_hv_nmos w=30u l=30u ng=2 as=5.7p ad=10.2p ps=30.76u pd=61.36u $ 900 um2, gm below the pair's
+xmlb LOADG LOADG AVSS AVSS sg13_hv_nmos w=30u l=30u ng=2 as=5.7p ad=10.2p ps=30.76u pd=61.36u $ 900 um2, gm below the pair's
 
 * Q1, sixteen separate devices so each draws its own Is
 xq1_1 VA VA AVSS AVSS npn13G2

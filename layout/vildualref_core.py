@@ -19,7 +19,7 @@ GROUP = 4
 TRUNK_X = 85.0
 TRUNK_PITCH = 1.6
 TRUNK_WIDTH = 0.6
-TRUNKS = ["VQ2", "VA", "VB", "LOADG", "STAGE1", "TAIL", "IOUT", "GATE", "AVDD"]
+TRUNKS = ["VQ2", "VA", "VB", "LOADG", "STAGE1", "TAIL"]
 
 # right-hand column, bottom to top: rppd array, NMOS load, input pair.
 # The array's lower tie lines up with the npn ring's bottom row, and its
@@ -30,14 +30,16 @@ RES_PITCH = 2.0
 RES_L = 25.9
 RES_DUMMIES = 2
 LOAD_X, LOAD_Y = 102.0, 39.23
+LOAD_GAP = 0.6
 PAIR_X, PAIR_Y = 102.5, 62.5
 
 # mirror legs across the top
-LEGS_X, LEGS_Y = 12.0, 94.0
+LEGS_X, LEGS_Y = 12.0, 96.0
 
 # unit orders, left to right
 LEG_UNITS = "ABOOABOBBAAOAOB"
-PAIR_UNITS = "ABBAABBA"
+PAIR_UNITS = "ABBABAAB"
+SWAP = {"A": "B", "B": "A", "R": "R"}
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
@@ -208,9 +210,14 @@ def npn_array():
 # rppd array
 
 def resistor_order():
-    """R1A and R1B alternate and mirror about R0 in the middle."""
-    half = ["A" if position % 2 == 0 else "B" for position in range(30)]
-    return half + ["A", "R", "R", "R", "R", "B"] + half[::-1]
+    """R1A and R1B alternate, R0 in two pairs and a dummy in the middle. The right half
+    is the left one mirrored with A and B exchanged, so the centroids of R1A, R1B and
+    R0 all fall on the middle dummy and R1A and R1B have the same spread about it."""
+    def alternate(first, count):
+        return [first if position % 2 == 0 else SWAP[first] for position in range(count)]
+
+    left = alternate("A", 16) + ["R", "R"] + alternate("B", 15)
+    return left + ["D"] + [SWAP[one] for one in reversed(left)]
 
 
 def resistor_array():
@@ -247,11 +254,16 @@ def resistor_array():
         if name == "A":
             to_trunk("VA", centres[chain[0]] + 0.2, track["VA"], track["VA"] + 0.5)
 
-    # R0 in the middle, joined at its pads
+    # R0, each pair joined at its lower pads, the pairs on Metal2 at the height
+    # of the VA track, which ends left of the first R1A unit
     chain = [index for index, one in enumerate(order) if one == "R"]
     for link, (left, right) in enumerate(zip(chain, chain[1:])):
-        y = pad_bottom - 0.3 if link % 2 == 0 else pad_top - 0.3
-        rect("Metal1", centres[left] - 0.48, y, centres[right] + 0.48, y + 0.3)
+        if right == left + 1:
+            rect("Metal1", centres[left] - 0.48, pad_bottom - 0.3, centres[right] + 0.48, pad_bottom)
+        else:
+            to_track(left, track["VA"])
+            to_track(right, track["VA"])
+            rect("Metal2", centres[left] - 0.2, track["VA"], centres[right] + 0.2, track["VA"] + 0.5)
     to_track(chain[0], track["VB"])
     to_track(chain[-1], track["VQ2"])
     to_trunk("VB", centres[chain[0]] + 0.2, track["VB"], track["VB"] + 0.5)
@@ -273,16 +285,23 @@ def shared_tap(right):
     tap("ptap1", RIGHT_X - 1.6, RES_Y + RES_L + 5.9, right - RIGHT_X + 1.6, 0.78)
 
 
-# NMOS load, fingers B A A B between two dummies
+# NMOS load: four diffusions, dummy | B A | A B | dummy. Each load's drains are
+# the outer strips of the two middle diffusions, so LOADG and STAGE1 carry the
+# same drain area, and no dummy shares a strip with a load.
 
 def load_row():
     pitch, length, width = 30.38, 30.0, 15.0
-    place(pcell("nmosHV", w="90u", l="30u", ng=6), LOAD_X, LOAD_Y)
-    strips = ["AVSS", "LOADG", "AVSS", "STAGE1", "AVSS", "LOADG", "AVSS"]
-    right = LOAD_X + pitch * 6 + 0.3
+    pieces = [["AVSS", "AVSS"], ["LOADG", "AVSS", "STAGE1"], ["STAGE1", "AVSS", "LOADG"], ["AVSS", "AVSS"]]
+    strips, dummies, x = [], [], LOAD_X
+    for piece in pieces:
+        place(pcell("nmosHV", w=f"{15 * (len(piece) - 1)}u", l="30u", ng=len(piece) - 1), x, LOAD_Y)
+        if piece == ["AVSS", "AVSS"]:
+            dummies.append(x)
+        strips += [(x + pitch * k, net) for k, net in enumerate(piece)]
+        x += pitch * (len(piece) - 1) + 0.3 + LOAD_GAP
+    right = x - LOAD_GAP
     rect("ThickGateOx", LOAD_X - 0.6, LOAD_Y - 1.3, right + 0.6, LOAD_Y + width + 1.4)
-    for k, net in enumerate(strips):
-        x = LOAD_X + pitch * k
+    for x, net in strips:
         rect("Metal1", x + 0.02, LOAD_Y, x + 0.28, LOAD_Y + width)
         if net == "AVSS":
             rect("Metal1", x + 0.02, LOAD_Y - 2.8, x + 0.28, LOAD_Y)
@@ -290,24 +309,22 @@ def load_row():
             rect("Metal1", x + 0.02, LOAD_Y + width, x + 0.28, LOAD_Y + width + 0.5)
         if net == "STAGE1":
             via("Metal1", x + 0.02, LOAD_Y + 7.0, x + 0.28, LOAD_Y + 7.8)
-            to_trunk("STAGE1", x + 0.28, LOAD_Y + 7.0, LOAD_Y + 7.8)
+    # STAGE1 on Metal2 across the whole row, so it covers every finger alike
+    to_trunk("STAGE1", right, LOAD_Y + 7.0, LOAD_Y + 7.8)
 
-    # dummy gates to their outer AVSS strips
-    for finger in (0, 5):
-        x = LOAD_X + 0.34 + pitch * finger
-        rect("GatPoly", x, LOAD_Y - 1.1, x + length, LOAD_Y - 0.18)
-        cuts("Cont", x + 0.3, LOAD_Y - 0.95, x + length - 0.3, LOAD_Y - 0.43)
-        if finger == 0:
-            rect("Metal1", LOAD_X + 0.02, LOAD_Y - 1.0, x + length - 0.2, LOAD_Y - 0.38)
-        else:
-            rect("Metal1", x + 0.2, LOAD_Y - 1.0, right - 0.02, LOAD_Y - 0.38)
+    # dummy gates to their AVSS strips
+    for x in dummies:
+        rect("GatPoly", x + 0.34, LOAD_Y - 1.1, x + 0.34 + length, LOAD_Y - 0.18)
+        cuts("Cont", x + 0.64, LOAD_Y - 0.95, x + 0.04 + length, LOAD_Y - 0.43)
+        rect("Metal1", x + 0.02, LOAD_Y - 1.0, x + pitch + 0.28, LOAD_Y - 0.38)
 
     # load gates joined on top, to the LOADG strips
-    x1, x2 = LOAD_X + 0.34 + pitch, LOAD_X + 0.34 + pitch * 4 + length
+    loadg = [x for x, net in strips if net == "LOADG"]
+    x1, x2 = loadg[0] + 0.34, loadg[-1] - 0.04
     rect("GatPoly", x1, LOAD_Y + width + 0.18, x2, LOAD_Y + width + 1.1)
     cuts("Cont", x1 + 0.2, LOAD_Y + width + 0.5, x2 - 0.2, LOAD_Y + width + 0.9)
-    via("Metal1", LOAD_X + pitch + 0.02, LOAD_Y + width + 0.45, LOAD_X + pitch * 5 + 0.28, LOAD_Y + width + 0.95)
-    to_trunk("LOADG", LOAD_X + pitch + 0.02, LOAD_Y + width + 0.45, LOAD_Y + width + 0.95)
+    via("Metal1", loadg[0] + 0.02, LOAD_Y + width + 0.45, loadg[-1] + 0.28, LOAD_Y + width + 0.95)
+    to_trunk("LOADG", loadg[0] + 0.02, LOAD_Y + width + 0.45, LOAD_Y + width + 0.95)
 
     tap("ptap1", RIGHT_X - 1.6, LOAD_Y + width + 2.0, right + 1.0 - RIGHT_X + 1.6, 0.78)
     return right + 1.0
@@ -316,27 +333,34 @@ def load_row():
 # PMOS rows of S D S units, 20 um fingers, a dummy finger at each end
 
 def pmos_row(x0, y0, length, units, drains, gates, top_gate, tie, buses):
-    """Draws the row and returns its Metal2 wires as (net, x1, x2, y1, y2)."""
+    """Draws the row and returns its wires as (net, x1, x2, y1, y2), on Metal2 but for
+    a gate strap that goes to no trunk.
+
+    Every bus runs the full row. A bus at negative heights lies under the row, off
+    the gates, and the strips of its net run down to it on Metal1; the lower well
+    tie then sits under the lowest bus."""
     pitch = length + 0.38
     fingers = 2 * len(units) + 2
     place(pcell("pmosHV", w=f"{20 * fingers}u", l=f"{length:g}u", ng=fingers), x0, y0)
     right = x0 + pitch * fingers + 0.3
+    bottom_tie = min([-3.2] + [low - 1.5 for low, high in buses.values() if high <= 0])
     rect("ThickGateOx", x0 - 0.62, y0 - 1.4, right + 0.62, y0 + 21.4)
-    rect("NWell", x0 - 2.0, y0 - 4.7, right + 2.0, y0 + 24.7)
+    rect("NWell", x0 - 2.0, y0 + bottom_tie - 1.5, right + 2.0, y0 + 24.7)
     strips = [tie] + [tie if k % 2 else drains[units[k // 2 - 1]] for k in range(1, fingers)] + [tie]
     finger_gates = [tie] + [gates[units[(j - 1) // 2]] for j in range(1, fingers - 1)] + [tie]
     wires = []
 
-    # sources and drains
+    # sources and drains, the two end strips running from tie to tie
     for k, net in enumerate(strips):
         x = x0 + pitch * k
-        rect("Metal1", x + 0.02, y0, x + 0.28, y0 + 20)
         low, high = buses[net]
+        rect("Metal1", x + 0.02, y0 + min(low, 0), x + 0.28, y0 + 20)
         cuts("Via1", x + 0.02, y0 + low + 0.06, x + 0.28, y0 + high - 0.06)
+        if k in (0, fingers):
+            rect("Metal1", x + 0.02, y0 + bottom_tie + 0.5, x + 0.28, y0 + 22.7)
     for net, (low, high) in buses.items():
-        reach = [x0 + pitch * k for k, one in enumerate(strips) if one == net]
-        rect("Metal2", x0 - 0.5, y0 + low, max(reach) + 0.5, y0 + high)
-        wires.append((net, x0 - 0.5, max(reach) + 0.5, y0 + low, y0 + high))
+        rect("Metal2", x0 - 0.5, y0 + low, right + 0.5, y0 + high)
+        wires.append((net, x0 - 0.5, right + 0.5, y0 + low, y0 + high))
 
     # gate heads, one strap on top and one below
     for j, net in enumerate(finger_gates):
@@ -347,11 +371,15 @@ def pmos_row(x0, y0, length, units, drains, gates, top_gate, tie, buses):
         else:
             rect("GatPoly", x, y0 - 1.1, x + length, y0 - 0.18)
             cuts("Cont", x + 0.2, y0 - 0.95, x + length - 0.2, y0 - 0.58)
+    # straps 0.05 um beyond the end contacts; one goes up to Metal2 only to reach its trunk
     for net in dict.fromkeys(finger_gates[1:-1]):
         used = [j for j, one in enumerate(finger_gates) if one == net]
-        x1, x2 = x0 + 0.34 + pitch * used[0], x0 + 0.34 + pitch * used[-1] + length
+        x1, x2 = x0 + 0.49 + pitch * used[0], x0 + 0.19 + pitch * used[-1] + length
         y1, y2 = (y0 + 20.45, y0 + 20.95) if net == top_gate else (y0 - 0.95, y0 - 0.45)
-        via("Metal1", x1, y1, x2, y2)
+        if net in TRUNKS:
+            via("Metal1", x1, y1, x2, y2)
+        else:
+            rect("Metal1", x1, y1, x2, y2)
         wires.append((net, x1, x2, y1, y2))
 
     # end dummies tied off
@@ -360,7 +388,7 @@ def pmos_row(x0, y0, length, units, drains, gates, top_gate, tie, buses):
         rect("Metal1", x + 0.02, y0 - 0.95, x + pitch + 0.28, y0)
 
     # well ties along both sides
-    for y in (y0 - 3.2, y0 + 22.2):
+    for y in (y0 + bottom_tie, y0 + 22.2):
         tap("ntap1", x0, y, right - x0, 1.0)
         via("Metal1", x0 + 0.2, y + 0.1, right - 0.2, y + 0.9)
         wires.append((tie, x0 + 0.2, right - 0.2, y + 0.1, y + 0.9))
@@ -376,11 +404,21 @@ def input_pair():
 
 
 def mirror_legs():
-    buses = {"VA": (3.0, 3.8), "AVDD": (6.3, 7.1), "VB": (9.6, 10.4), "IOUT": (16.2, 17.0)}
+    """No wire crosses the gates: the drains run down to buses under the row, AVDD's
+    the nearest to the gates, and only VA and VB go on to trunks, which end there."""
+    buses = {"AVDD": (-1.0, -0.4), "VA": (-1.9, -1.3), "VB": (-2.8, -2.2), "IOUT": (-3.7, -3.1)}
     drains = {"A": "VA", "B": "VB", "O": "IOUT"}
     wires = pmos_row(LEGS_X, LEGS_Y, 8.0, LEG_UNITS, drains, dict.fromkeys(drains, "GATE"), "GATE", "AVDD", buses)
     for net, x1, x2, y1, y2 in wires:
-        on_trunk(net, y1, y2)
+        if net in TRUNKS:
+            on_trunk(net, y1, y2)
+    # the other ports labelled on their first wire: GATE on its Metal1 strap, which
+    # lies between the drain strips' ends and the AVDD tie, the others on Metal2
+    first = {}
+    for net, x1, x2, y1, y2 in wires:
+        first.setdefault(net, (x1 + 1.0, (y1 + y2) / 2))
+    for net in ("AVDD", "IOUT", "GATE"):
+        label("Metal1" if net == "GATE" else "Metal2", net, *first[net])
 
 
 npn_right, npn_bottom = npn_array()
