@@ -76,19 +76,22 @@ testbenches got their maximum time step and tolerance, and was not run again sin
 vildualref_core (the npn array, R0, R1A and R1B, the mirror legs A, B and OUT, and the
 error amplifier's input pair with its NMOS load) is drawn by `layout/vildualref_core.py`
 with klayout.db and the kit's PCells, and `make layout` writes build/gds/vildualref_core.gds.
-The drawing is 291.0 um by 118.0 um, and signoff's area figure is 34346 um2.
+The drawing is 291.0 um by 120.0 um, and signoff's area figure is 34928 um2.
 
 ![drawn core](doc/vildualref_core.png)
 
 | Group | Matching |
 |---|---|
 | npn13G2 | 3 by 3 common centroid of groups of 16 (Q1 the centre group, Q2 the eight outer ones) in a ring of dummy npn13G2 |
-| rppd | 66 equal straight segments (w = 1 um, l = 25.9 um), R1A and R1B alternating about R0 in the middle, two dummies at each end |
-| mirror legs | 20 um fingers, L = 8 um, on one row in the order ABOOABOBBAAOAOB so that the three centroids coincide, dummies at both ends |
-| input pair | common centroid (ABBAABBA) in its own n-well on TAIL, shorted dummies at both ends |
-| NMOS load | dummy, B, A, A, B, dummy |
+| rppd | 66 equal straight segments (w = 1 um, l = 25.9 um) on one row, two dummies at each end and one in the middle: ABABABABABABABAB RR BABABABABABABAB D ABABABABABABABA RR ABABABABABABABAB. The right half is the left one mirrored with R1A and R1B exchanged, so the centroids of R1A, R1B and R0 fall on the middle dummy and R1A and R1B have the same spread |
+| mirror legs | 20 um fingers, L = 8 um, on one row in the order ABOOABOBBAAOAOB so that the three centroids coincide, dummies at both ends. The drains run down on Metal1 to Metal2 buses under the row, each the row's full length, with an AVDD bus nearest the gates; no wire crosses the gates, and the VA and VB trunks end on their buses |
+| input pair | common centroid with equal spread (ABBABAAB) in its own n-well on TAIL, shorted dummies at both ends; its Metal2 buses cross every finger |
+| NMOS load | four diffusions: dummy, B A, A B, dummy. The drains of A and of B are the outer strips of the middle two, so STAGE1 and LOADG carry the same drain area, and no dummy shares a strip with a load |
 
 Every MOS finger runs the same way, so a tilted implant shifts matched devices alike.
+GATE stays on the Metal1 strap that joins the mirror's gate heads, between the ends of the
+source and drain strips and the AVDD tie. In the extracted core, GATE has 519 fF to AVDD,
+9.1 to 9.3 fF to each leg's drain and 2.8 fF to AVSS.
 signoff's analog configuration (`signoff/vildualref_core.toml`) requires zero DRC errors and
 an LVS match, and holds the core alone to one row (the PTAT share of its output, on
 `benches/core.sp`, where the real error amplifier closes the loop). In
@@ -102,7 +105,7 @@ Two of the kit's rules are also measured by our own script, `make rules`
 
 | Rule | Limit | Drawn core |
 |---|---|---|
-| LU.b, farthest point of an N+ area outside a well from a substrate tie | at most 20 um | 9.71 um (197 areas) |
+| LU.b, farthest point of an N+ area outside a well from a substrate tie | at most 20 um | 9.71 um (200 areas) |
 | Space beside Metal1 wider than 0.3 um, run above 1 um | at least 0.22 um | 0.23 um |
 | Space beside Metal2 to Metal4 wider than 0.39 um, run above 1 um | at least 0.24 um | 0.24 um (Metal2), 1.0 um (Metal3), none within 2.4 um (Metal4) |
 | Space where width and run pass 10 um, Metal1 to Metal5 | at least 0.6 um | no such line is drawn |
