@@ -1,26 +1,32 @@
 # vildualref: simulation and sign-off entry points
 CONFIG := signoff/vildualref.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GDS := build/gds/vildualref_core.gds
+PYTHON_EXE ?= python3
 BENCH ?= vref
 CORNER ?= tt
 
 .PHONY: typical sim layout rules model test pytest signoff mismatch sigma300 startup30 grid crossings clean
 
 # whole circuit at typical: VREF and AVDD current in both ranges
-typical:
+typical: $(GDS)
 	signoff sim $(CONFIG) vref --corner tt --samples 0
 
 # one bench at one corner, for example: make sim BENCH=psrr CORNER=slow
-sim:
+sim: $(GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-# core layout, drawn with the kit's PCells
+# core layout, drawn with the kit's PCells; `make layout` always redraws it,
+# because the planted layout faults patch the script in place
 layout:
-	$(PYTHON_EXE) layout/vildualref_core.py build/gds/vildualref_core.gds
+	$(PYTHON_EXE) layout/vildualref_core.py $(GDS)
+
+$(GDS): layout/vildualref_core.py
+	$(PYTHON_EXE) layout/vildualref_core.py $@
 
 # latch-up tie distance and wide-metal spacing, measured on the drawn core
-rules:
-	$(PYTHON_EXE) -m measure.rules build/gds/vildualref_core.gds --top vildualref_core
+rules: $(GDS)
+	$(PYTHON_EXE) -m measure.rules $(GDS) --top vildualref_core
 
 # Verilog-A model, compiled by OpenVAF for ngspice
 model: build/model/vildualref.osdi
@@ -34,25 +40,25 @@ test: pytest layout rules model signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: $(GDS)
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # long runs, recorded in doc/long_runs.md and not run in CI
-mismatch:
+mismatch: $(GDS)
 	python3 benches/mismatch_split.py all mos hbt res
 
-sigma300:
+sigma300: $(GDS)
 	signoff sim $(CONFIG) vref --corner tt --samples 300 -j 8 --out build/signoff/sigma300
 
-startup30:
+startup30: $(GDS)
 	signoff run sweeps/vildualref_startup30.toml -j 8 --out build/signoff/startup30
 	signoff run sweeps/vildualref_startup30_fast.toml -j 8 --out build/signoff/startup30_fast
 
 # VREF over supply and temperature from the tt model card, three points on transistors
-grid:
+grid: $(GDS)
 	python3 benches/model_grid.py
 
-crossings:
+crossings: $(GDS)
 	signoff run sweeps/vildualref_crossings.toml -j 8 --out build/signoff/crossings
 
 clean:

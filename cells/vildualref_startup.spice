@@ -54,7 +54,7 @@ xmud UNREG ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68
 * TMR restarts from AVSS while the kick is on, while the loop is out of
 * regulation and while disabled. The delay outlasts the core's settling.
 xmt TMR GATE AVDD AVDD sg13_hv_pmos w=1u l=12u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/300 leg, about 16 nA
-xct TMR AVSS cap_cmim w=26u l=26u $ 1 pF, 30 to 40 us to the HOLD threshold
+xct TMR AVSS cap_cmim w=22u l=22u $ 0.73 pF, 25 to 40 us to the HOLD threshold
 xmtk TMR SENSE AVSS AVSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ restart while the kick is on
 xmtu TMR UNREG AVSS AVSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ restart out of regulation
 xmte TMR ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L
