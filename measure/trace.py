@@ -41,3 +41,30 @@ def settling_time(times, values, start, stop, fraction):
     if t1 == t0:
         return t1 - start
     return t0 + (edge - v0) * (t1 - t0) / (v1 - v0) - start
+
+
+def window(times, values, start, stop):
+    """The trace from start to stop, interpolated at both ends."""
+    points = [interpolate(times, values, start)]
+    points += [value for time, value in zip(times, values) if start < time < stop]
+    points.append(interpolate(times, values, stop))
+    return points
+
+
+def largest_deviation(times, values, start, stop, level):
+    """Largest distance of the trace from level between start and stop."""
+    return max(abs(value - level) for value in window(times, values, start, stop))
+
+
+def largest_fall(times, values, start):
+    """Largest drop of the trace below its highest value so far, from start on."""
+    highest, fall = None, 0.0
+    for value in window(times, values, start, times[-1]):
+        highest = value if highest is None else max(highest, value)
+        fall = max(fall, highest - value)
+    return fall
+
+
+def check_run_end(name, times, stop, tolerance=1e-3):
+    if abs(times[-1] - stop) > tolerance * stop:
+        raise MeasureError(f"{name}: run ends at {times[-1] * 1e6:g} us, expected {stop * 1e6:g} us")

@@ -130,3 +130,46 @@ def test_ramp_end_after_run(tmp_path, measure):
     status, figures, _, _ = measure("startup", tmp_path, "--ramp-end", 400e-6)
     assert status == 1
     assert figures == {}
+
+
+@pytest.mark.parametrize("range_mv, other", [("600", "1000"), ("1000", "600")])
+def test_droop_after_half(tmp_path, measure, range_mv, other):
+    # up to final at 20 us, 5 % below it at 40 us, back by 60 us
+    final = FINALS[range_mv]
+    write_run(tmp_path, {range_mv: piecewise([(0.0, 0.0), (20e-6, final), (40e-6, 0.95 * final),
+                                              (60e-6, final), (RUN, final)]),
+                         other: settled(other, 30e-6)})
+    status, figures, _, error = measure("startup", tmp_path, "--ramp-end", 10e-6)
+    assert status == 0, error
+    assert figures[f"startup_droop_{range_mv}_pct"] == pytest.approx(5.0, abs=0.01)
+    assert figures[f"startup_droop_{other}_pct"] == 0.0
+
+
+def test_droop_from_a_peak_on_the_way_up(tmp_path, measure):
+    # the fall is counted from 500 mV, past half of 600 mV, before the final level is reached
+    write_run(tmp_path, {"600": piecewise([(0.0, 0.0), (20e-6, 0.5), (30e-6, 0.482), (50e-6, 0.6),
+                                           (RUN, 0.6)]),
+                         "1000": settled("1000", 30e-6)})
+    status, figures, _, _ = measure("startup", tmp_path, "--ramp-end", 10e-6)
+    assert status == 0
+    assert figures["startup_droop_600_pct"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_droop_before_half_is_not_counted(tmp_path, measure):
+    # up to 250 mV, back to 100 mV, then on to 600 mV without a dip
+    write_run(tmp_path, {"600": piecewise([(0.0, 0.0), (5e-6, 0.25), (10e-6, 0.1), (30e-6, 0.6),
+                                           (RUN, 0.6)]),
+                         "1000": settled("1000", 30e-6)})
+    status, figures, _, _ = measure("startup", tmp_path, "--ramp-end", 10e-6)
+    assert status == 0
+    assert figures["startup_droop_600_pct"] == 0.0
+
+
+def test_no_droop_without_a_level(tmp_path, measure):
+    write_run(tmp_path, {"600": piecewise([(0.0, 0.0), (RUN, 0.0)]), "1000": settled("1000", 30e-6)},
+              ptats={"600": lambda t: 0.0})
+    status, figures, _, error = measure("startup", tmp_path, "--ramp-end", 10e-6)
+    assert status == 1
+    assert "startup_droop_600_pct" not in figures
+    assert figures["startup_droop_1000_pct"] == 0.0
+    assert "startup_600.dat" in error
