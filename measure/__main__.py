@@ -5,7 +5,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import loop, model, startup, tc, toggle
+from . import brownout, linestep, loop, model, ramp, startup, tc, toggle
 from .wrdata import MeasureError
 
 
@@ -29,7 +29,7 @@ def parse(argv):
     command = commands.add_parser("tc", help="box temperature coefficient")
     command.add_argument("folder", type=Path)
 
-    command = commands.add_parser("startup", help="start-up time")
+    command = commands.add_parser("startup", help="start-up time and droop")
     command.add_argument("folder", type=Path)
     command.add_argument("--ramp-end", type=seconds, required=True, metavar="SECONDS")
 
@@ -38,6 +38,25 @@ def parse(argv):
     command.add_argument("--up", type=seconds, required=True, metavar="SECONDS")
     command.add_argument("--down", type=seconds, required=True, metavar="SECONDS")
     command.add_argument("--stop", type=seconds, metavar="SECONDS")
+
+    command = commands.add_parser("linestep", help="VREF and GATE through AVDD steps")
+    command.add_argument("folder", type=Path)
+    command.add_argument("--up", type=seconds, required=True, metavar="SECONDS")
+    command.add_argument("--down", type=seconds, required=True, metavar="SECONDS")
+    command.add_argument("--edge", type=seconds, required=True, metavar="SECONDS")
+    command.add_argument("--stop", type=seconds, required=True, metavar="SECONDS")
+
+    command = commands.add_parser("ramp", help="peak and start-up through a slow AVDD ramp")
+    command.add_argument("folder", type=Path)
+    command.add_argument("--ramp-end", type=seconds, required=True, metavar="SECONDS")
+    command.add_argument("--stop", type=seconds, required=True, metavar="SECONDS")
+
+    command = commands.add_parser("brownout", help="peak and recovery after AVDD dips")
+    command.add_argument("folder", type=Path)
+    command.add_argument("--dip", type=seconds, nargs=2, action="append", required=True,
+                         metavar=("START", "LENGTH"))
+    command.add_argument("--edge", type=seconds, required=True, metavar="SECONDS")
+    command.add_argument("--stop", type=seconds, required=True, metavar="SECONDS")
 
     command = commands.add_parser("loop", help="phase margin by Tian's method")
     command.add_argument("folder", type=Path)
@@ -59,6 +78,13 @@ def run(arguments):
         return startup.measure(arguments.folder, arguments.ramp_end)
     if arguments.command == "toggle":
         return toggle.measure(arguments.folder, arguments.up, arguments.down, arguments.stop)
+    if arguments.command == "linestep":
+        return linestep.measure(arguments.folder, arguments.up, arguments.down, arguments.edge,
+                                arguments.stop)
+    if arguments.command == "ramp":
+        return ramp.measure(arguments.folder, arguments.ramp_end, arguments.stop)
+    if arguments.command == "brownout":
+        return brownout.measure(arguments.folder, arguments.dip, arguments.edge, arguments.stop)
     if arguments.command == "model":
         return (model.fit if arguments.stage == "fit" else model.error)(arguments.folder)
     return loop.measure(arguments.folder, arguments.names)

@@ -12,6 +12,11 @@ COMMANDS = {
     "startup": (["startup", "--ramp-end", "10e-6"], "startup_1000.dat"),
     "toggle": (["toggle", "--up", "100e-6", "--down", "250e-6", "--stop", "400e-6"], "toggle.dat"),
     "loop": (["loop", "core", "buffer_1000"], "loop_buffer_1000_i.dat"),
+    "linestep": (["linestep", "--up", "150e-6", "--down", "250e-6", "--edge", "1e-6", "--stop", "350e-6"],
+                 "linestep_600.dat"),
+    "ramp": (["ramp", "--ramp-end", "1e-3", "--stop", "1.2e-3"], "ramp_1000.dat"),
+    "brownout": (["brownout", "--dip", "150e-6", "20e-6", "--dip", "330e-6", "50e-6", "--edge", "1e-6",
+                  "--stop", "540e-6"], "brownout_600.dat"),
 }
 
 
@@ -30,6 +35,22 @@ def good_run(folder, command):
         times, volts = sample(lambda t: 1.0 if 100e-6 < t <= 250e-6 else 0.6, 0.0, 400e-6, 1e-6)
         write_table(folder / "toggle.dat", ("time", times),
                     [("vref", volts), ("ptat", [0.054] * len(volts))])
+    elif command == "linestep":
+        for range_mv, level in (("600", 0.6), ("1000", 1.0)):
+            times, volts = sample(lambda t: level * (1 - math.exp(-t / 10e-6)), 0.0, 350e-6, 1e-6)
+            write_table(folder / f"linestep_{range_mv}.dat", ("time", times),
+                        [("vref", volts), ("ptat", [0.054] * len(volts)), ("gate", [-0.75] * len(volts))])
+    elif command == "ramp":
+        for range_mv, level in (("600", 0.6), ("1000", 1.0)):
+            times, volts = sample(lambda t: level * min(1.0, t / 0.5e-3), 0.0, 1.2e-3, 5e-6)
+            write_table(folder / f"ramp_{range_mv}.dat", ("time", times),
+                        [("vref", volts), ("ptat", [0.054] * len(volts))])
+    elif command == "brownout":
+        for range_mv, level in (("600", 0.6), ("1000", 1.0)):
+            times, volts = sample(lambda t: level * (1 - math.exp(-t / 10e-6)), 0.0, 540e-6, 1e-6)
+            write_table(folder / f"brownout_{range_mv}.dat", ("time", times),
+                        [("vref", volts), ("ptat", [0.054] * len(volts)), ("sense", [0.1] * len(volts)),
+                         ("hold", [0.0] * len(volts))])
     else:
         write_loop(folder, "core", two_pole(1000, 1e3, 1e6))
         write_loop(folder, "buffer_1000", two_pole(3000, 1e3, 2e6))
@@ -141,6 +162,10 @@ def test_missing_run_folder(tmp_path, measure, command):
 @pytest.mark.parametrize("arguments", [
     [], ["width"], ["startup"], ["toggle", "--up", "1e-4"], ["loop"],
     ["startup", "--ramp-end", "nan"], ["toggle", "--up", "x", "--down", "2e-4"],
+    ["linestep", "--up", "150e-6", "--down", "250e-6", "--stop", "350e-6"],
+    ["ramp", "--ramp-end", "-1e-3", "--stop", "1.2e-3"],
+    ["brownout", "--edge", "1e-6", "--stop", "540e-6"],
+    ["brownout", "--dip", "150e-6", "--edge", "1e-6", "--stop", "540e-6"],
 ])
 def test_bad_command_line(tmp_path, measure, arguments):
     if len(arguments) > 0 and arguments[0] in COMMANDS:
