@@ -2,7 +2,7 @@
 .include ../cells/vildualref.spice
 
 * The ramp ends at 2.4 V at every corner, as the start-up row asks.
-vdd AVDD 0 pwl(0 0 10u {2.4 + 0})
+vdd AVDD 0 pwl(0 0 10u 2.4)
 ren AVDD EN 1k
 
 rrange600 0 RANGE600 1k

@@ -1,0 +1,41 @@
+* brownout: AVDD dips to 1.0 V for 20 us and to 0.3 V for 50 us with EN high, one copy of the IP in each range
+.include ../cells/vildualref.spice
+
+* Ramp and settle, then the two dips with 1 us edges. Each recovery is followed by
+* 158 us at the corner supply, which the post script reads as its window.
+vdd AVDD 0 pwl(0 0 10u {vdd} 150u {vdd} 151u 1.0 171u 1.0 172u {vdd}
++ 330u {vdd} 331u 0.3 381u 0.3 382u {vdd})
+ren AVDD EN 1k
+
+rrange600 0 RANGE600 1k
+xdut600 AVDD 0 EN RANGE600 VREF600 vildualref
+xload600 VREF600 0 cap_cmim w=81.6u l=81.6u
+
+rrange1000 AVDD RANGE1000 1k
+xdut1000 AVDD 0 EN RANGE1000 VREF1000 vildualref
+xload1000 VREF1000 0 cap_cmim w=81.6u l=81.6u
+
+.tran 20n 540u 0 100n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+
+* the buffer's start-up hold node, named once here because it may move
+set holdnode = xloops.xbuf.HOLD
+
+* VREF, the voltage across R0, the kick's gate and the buffer's hold
+let vref = v(VREF600)
+let ptat = v(xdut600.xloops.xcore.VB) - v(xdut600.xloops.xcore.VQ2)
+let sense = v(xdut600.xloops.xstart.SENSE)
+let hold = v(xdut600.$holdnode)
+wrdata brownout_600.dat vref ptat sense hold
+let vref = v(VREF1000)
+let ptat = v(xdut1000.xloops.xcore.VB) - v(xdut1000.xloops.xcore.VQ2)
+let sense = v(xdut1000.xloops.xstart.SENSE)
+let hold = v(xdut1000.$holdnode)
+wrdata brownout_1000.dat vref ptat sense hold
+.endc
+.end
