@@ -41,12 +41,34 @@ end
 if first_1000 > peak_1000
   let peak_1000 = first_1000
 end
+
+* VA - VB where the kick's gate falls through 0.4 V for the last time after each
+* rising edge of EN, the lower of the two
+let split_600 = v(xdut600.xloops.VA) - v(xdut600.xloops.xcore.VB)
+let split_1000 = v(xdut1000.xloops.VA) - v(xdut1000.xloops.xcore.VB)
+meas tran release_first_600 when v(xdut600.xloops.xstart.SENSE)=0.4 fall=last from=1u to=150u
+meas tran release_first_1000 when v(xdut1000.xloops.xstart.SENSE)=0.4 fall=last from=1u to=150u
+meas tran release_again_600 when v(xdut600.xloops.xstart.SENSE)=0.4 fall=last from=200u to=320u
+meas tran release_again_1000 when v(xdut1000.xloops.xstart.SENSE)=0.4 fall=last from=200u to=320u
+meas tran split_first_600 find split_600 at=$&release_first_600
+meas tran split_first_1000 find split_1000 at=$&release_first_1000
+meas tran split_600_release find split_600 at=$&release_again_600
+meas tran split_1000_release find split_1000 at=$&release_again_1000
+if split_first_600 < split_600_release
+  let split_600_release = split_first_600
+end
+if split_first_1000 < split_1000_release
+  let split_1000_release = split_first_1000
+end
 let idd_off_600_na = off_600 * 1e9
 let idd_off_1000_na = off_1000 * 1e9
 let stage1_off_600_mv = stage1_600 * 1e3
 let stage1_off_1000_mv = stage1_1000 * 1e3
 let vref_peak_600_mv = peak_600 * 1e3
 let vref_peak_1000_mv = peak_1000 * 1e3
+let release_600_va_vb_mv = split_600_release * 1e3
+let release_1000_va_vb_mv = split_1000_release * 1e3
 print idd_off_600_na idd_off_1000_na stage1_off_600_mv stage1_off_1000_mv vref_peak_600_mv vref_peak_1000_mv
+print release_600_va_vb_mv release_1000_va_vb_mv
 .endc
 .end

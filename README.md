@@ -61,6 +61,28 @@ testbenches got their maximum time step and tolerance, and was not run again sin
 `signoff/pending`, and doc/long_runs.md holds the long runs (mismatch by device class,
 300 samples, crossings, start-up over 30 samples).
 
+## Supply events
+
+Three testbenches and two of the older ones check VREF through supply events. Each holds
+one copy of the IP in each range, with EN tied to AVDD through 1 kOhm and 10 pF on VREF,
+writes its traces with wrdata, and a `python3 -m measure` command prints the figures. The
+rows are the project's own, at the end of `signoff/vildualref.toml`.
+
+| Testbench | Stimulus | Figures, each range |
+|---|---|---|
+| linestep | AVDD 2.4 V to 3.6 V at 150 us and back at 250 us, 1 us edges | largest move of VREF from its settled level (% of nominal), settling to 0.1 % (us), and the largest move of GATE - AVDD during the edges (mV, printed only) |
+| ramp | AVDD 0 to 2.4 V in 1 ms, run to 1.2 ms, at -40 C and 105 C | highest VREF (mV), settling to 1 % after the ramp ends (us) |
+| brownout | AVDD up to the corner's supply in 10 us, a dip to 1.0 V for 20 us at 150 us and one to 0.3 V for 50 us at 330 us, 1 us edges | highest VREF from each recovery edge on (mV), settling to 1 % after it (us), the worse dip |
+| startup | as in the start-up rows | largest fall of VREF after it first reaches half its final level (% of final) |
+| enable | EN rises at 1 us and at 200 us | VA - VB where SENSE falls through 0.4 V for the last time after each rising edge, the lower of the two (mV) |
+
+An event's window runs from its edge to the next event or to the end of the run, and its
+settled level is VREF at the end of that window. Settling is counted from the end of the
+edge. A core that has stopped there (less than 20 mV across R0) reads the whole window,
+which is why the brown-out and ramp windows are at least 150 us long. The brownout
+testbench also writes the kick's gate (SENSE) and the buffer's hold node for both copies,
+to show what was re-armed by each dip.
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -152,7 +174,7 @@ failed is on the pending list.
 | layout/ | the klayout.db script that draws the core |
 | model/ | the Verilog-A model of VREF |
 | sweeps/ | signoff configurations of the long runs, outside CI |
-| measure/ | the Python measurement code run after the benches (box TC, settling, loop gain, the model's fit and error, the kit-rule script) |
+| measure/ | the Python measurement code run after the benches (box TC, settling, supply events, loop gain, the model's fit and error, the kit-rule script) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet, the design review table, the record of design failures, the long runs, and the plots with the scripts that draw them |
