@@ -23,19 +23,16 @@ set wr_singlescale
 set wr_vecnames
 run
 
-* the buffer's start-up hold node, named once here because it may move
-set holdnode = xloops.xbuf.HOLD
-
-* VREF, the voltage across R0, the kick's gate and the buffer's hold
+* VREF, the voltage across R0, the kick's gate and the hold
 let vref = v(VREF600)
 let ptat = v(xdut600.xloops.xcore.VB) - v(xdut600.xloops.xcore.VQ2)
 let sense = v(xdut600.xloops.xstart.SENSE)
-let hold = v(xdut600.$holdnode)
+let hold = v(xdut600.xloops.HOLD)
 wrdata brownout_600.dat vref ptat sense hold
 let vref = v(VREF1000)
 let ptat = v(xdut1000.xloops.xcore.VB) - v(xdut1000.xloops.xcore.VQ2)
 let sense = v(xdut1000.xloops.xstart.SENSE)
-let hold = v(xdut1000.$holdnode)
+let hold = v(xdut1000.xloops.HOLD)
 wrdata brownout_1000.dat vref ptat sense hold
 .endc
 .end
