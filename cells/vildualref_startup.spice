@@ -22,11 +22,7 @@ xqr_1 QC VA AVSS AVSS npn13G2 $ one eighth of Q1
 xqr_2 QC VA AVSS AVSS npn13G2 $ one eighth of Q1
 
 * kick, current-limited by its length
-* SENSE is held at AVDD while disabled, so the kick is armed before EN rises
-* and the series switch alone keeps it off.
-xmk GATE SENSE KICK AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, kick current limit
-xmke KICK EN AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L
-xmsu SENSE EN AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L
+xmk GATE SENSE AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, kick current limit
 
 * release latch
 * Once SENSE has stayed low for about 10 us, KOFF holds it at AVSS, so the
@@ -40,6 +36,12 @@ xmln KOFF SENSE AVSS AVSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u
 xmll KOFF WMID AVSS AVSS sg13_hv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 2 nA leak, a tenth of xmlc
 xckoff KOFF AVSS cap_cmim w=15u l=15u $ 0.34 pF, 10 us at 24 nA to the latch threshold
 xml SENSE KOFF AVSS AVSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ latch, far above the weak pull-up
+
+* disable
+* With the core off, nothing pulls KOFF up, so the latch is open when EN
+* rises and SENSE climbs on the weak current alone, as a gentle kick.
+xmds SENSE ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L
+xmkd KOFF ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L
 
 * regulation sense
 * A scaled copy of the second stage (xm2 of the erramp, 30u/30u at 2.4 uA)
