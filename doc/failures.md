@@ -183,3 +183,58 @@ from the device's 0.7 um emitter strip over a 1.555 um run. Both lines are wider
 it, and the project's own rule script (`make rules`) found it at all 144 working devices. The
 straps now start 0.58 um from the device centre, 0.23 um from the emitter strip, and the
 core is clean in DRC and LVS again.
+
+## Supply detector threshold spread over the corners
+
+The first repair for brown-outs was a supply detector, a stack of a PMOS diode and two
+NMOS diodes whose current beats a long PMOS pull-up above the trip voltage. Swept slowly
+from 0 to 3.6 V on its own (scratch decks, not kept), it tripped at 1.90 V at tt, 2.41 V
+at slow and -40 C, 1.59 V at ss and 105 C and 2.04 V at ff and -40 C. That is above the
+lowest working supply at slow, where the IP would never have let go of its hold. Changing
+the device lengths and the sense ratio moved every corner together (1.43 to 2.55 V, or a
+detector that read "supply good" near 0.2 V), because three threshold voltages fall by
+about 0.8 V over the temperature range. Meanwhile 1 ms ramps showed that the core itself
+regulates from 1.78 V (fast) to 1.98 V (slow), because the GATE driver needs its source
+resistor's drop plus one VGS. So the hold now watches that directly: a scaled copy of the
+core amplifier's second stage (UNREG) restarts the hold timer whenever STAGE1 falls out of
+its working range. No supply threshold is drawn.
+
+## Latched kick let the core fall back
+
+With a latch that closed as soon as SENSE fell through its inverter's threshold, the first
+kick at tt let go at 12 us with the core at 28 % of its current and VA - VB at -9.5 mV, and
+the core decayed back to zero. It started only 35 us later, when the latch leaked away.
+KOFF now charges from a 24 nA copy of the core's current into 0.34 pF, so the latch closes
+about 10 us after SENSE has fallen, and until then the kick lets go gradually as it did
+before.
+
+## Kick armed while disabled
+
+To keep the latch open at enable, SENSE was held at AVDD while disabled and the kick had a
+switch on EN in series. The kick then pulled GATE down at full strength on the EN edge, and
+the enable testbench at the fast corner and 105 C stopped 3 ns after it with "timestep too
+small" in a core npn13G2. SENSE is pulled to AVSS while disabled again, as before. The
+latch needs no help at enable, because its inverter is fed from a copy of GATE's current,
+which is zero while the core is off.
+
+## Kick let go too early at 3.6 V and -40 C
+
+At ff, 3.6 V and -40 C the weak current is about three times its typical value, and the
+kick let go with VA - VB at 9.5 mV (enable testbench), under the 15 mV the release rows ask
+for. The SENSE pull-up is now half the weak current (2 um by 16 um against the 2 um by
+8 um diode). VA - VB at release is then 19.1 mV there (enable testbench, fast, -40 C) and
+24.3 mV at slow.
+
+## Hold released slowly
+
+The first hold timer drove the buffer's hold switches from a single weak inverter on TMR,
+so HOLD fell over about 5 us, and VREF rose through a half-open switch to 647 mV in the
+600 mV range (startup scratch deck at tt). Two more inverters now square HOLD up, and VREF
+peaks at 604 mV there.
+
+## Regulation sense let go too early at the fast corner
+
+With the regulation sense at a sixteenth of the second stage's current, UNREG fell with
+STAGE1 still 230 mV below its working level on a 1 ms ramp at fast, the timer ran out with
+IOUT 1.4 % high, and VREF peaked at 1038 mV. At a fifth of that current, and with a
+0.73 pF timer charged by 16 nA, VREF peaks at 1017 mV there.
