@@ -19,6 +19,14 @@ xmgd GATE GATE AVDD AVDD sg13_hv_pmos w=100u l=4u ng=10 as=22p ad=19p ps=124.4u 
 xmdrv GATE DRIVE DRVS AVSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ sinks the GATE diode current
 xrdeg DRVS AVSS AVSS rppd w=1u l=600u $ 154 kOhm, driver gm/ID near 1.1 /V
 
+* supply-edge feed-forward
+* On an AVDD edge the GATE diode must also charge GATE's capacitance to nodes
+* that do not follow AVDD (about 0.2 pF), and every leg copies that extra
+* current. This capacitor takes the same current out of the driver, so the
+* diode's current, and the legs', stay put. The driver's source follows DRIVE,
+* so the capacitor's current comes out of its drain.
+xcff AVDD DRVS cap_cmim w=14u l=14u $ 0.29 pF, a little over GATE's C_GS to cover IOUT's own junction
+
 * disable
 xmeg GATE EN AVDD AVDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 3.6 V gate, long L
 xmes1 STAGE1 ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L
