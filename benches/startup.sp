@@ -50,7 +50,7 @@ meas tran peak_1000 max v(VREF1000)
 * lowest voltage on any of the start-up's internal nodes
 let node_min_600 = vecmin(v(xdut600.xloops.xstart.AVDDW))
 let node_min_1000 = vecmin(v(xdut1000.xloops.xstart.AVDDW))
-foreach node WEAK WMID SENSE QC WSW LATCHS KOFF UNREG TMR TMRB HOLDB
+foreach node WEAK WMID SENSE QC WSW LATCHS KOFF UNREG TMR
   let low_600 = vecmin(v(xdut600.xloops.xstart.$node))
   let low_1000 = vecmin(v(xdut1000.xloops.xstart.$node))
   if low_600 < node_min_600

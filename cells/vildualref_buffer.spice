@@ -33,7 +33,7 @@ xdriver VREF stage1 AVSS AVSS sg13_hv_nmos w=37.8u l=6u ng=14 as=12.852p ad=12.8
 * VREF slews up after the start-up hold, and VREF overshoots when it arrives:
 * 663 mV at ff, 3.6 V and -40 C with 2.2 uA of tail, 7.1 uA of source and 2.5 pF.
 * The MIM bottom plate goes on VREF, so its substrate parasitic sits on the driven node.
-xzero stage1 miller AVSS rppd w=0.5u l=91u $ 46 kOhm, LHP zero near the output pole
+xzero stage1 miller AVSS rppd w=0.5u l=137u $ 69 kOhm, zero near 0.6 MHz, which damps the end of the slew after the hold
 xmiller miller VREF cap_cmim w=51.5u l=51.5u $ 4 pF, GBW 0.7 MHz, 1.5 times the slew bound
 
 * Miller capacitor precharge

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
-FULL_SWING = {"en", "enb", "en_o", "range", "rng", "rngb", "sense", "koff", "unreg", "tmr", "tmrb", "holdb", "hold",
+FULL_SWING = {"en", "enb", "en_o", "range", "rng", "rngb", "sense", "koff", "unreg", "tmr", "hold",
               "avss", "avdd"}
 LEAST = {"sg13_hv_nmos": 0.6, "sg13_hv_pmos": 0.5}
 SCALE = {"u": 1.0, "n": 1e-3}

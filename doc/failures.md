@@ -225,12 +225,26 @@ for. The SENSE pull-up is now half the weak current (2 um by 16 um against the 2
 8 um diode). VA - VB at release is then 19.1 mV there (enable testbench, fast, -40 C) and
 24.3 mV at slow.
 
-## Hold released slowly
+## Hold released slowly, then too sharply
 
 The first hold timer drove the buffer's hold switches from a single weak inverter on TMR,
-so HOLD fell over about 5 us, and VREF rose through a half-open switch to 647 mV in the
-600 mV range (startup scratch deck at tt). Two more inverters now square HOLD up, and VREF
-peaks at 604 mV there.
+so HOLD fell over about 5 us, and with the first buffer VREF rose through a half-open
+switch to 647 mV in the 600 mV range (startup scratch deck at tt). Two more inverters
+squared HOLD up, but with them no operating point of the whole circuit converged: gmin
+and source stepping failed, and the transient operating point stopped with "timestep too
+small", so the tc, psrr and stability testbenches gave no figure at any corner. The single
+inverter is back. With the buffer on its own bias and a 69 kOhm nulling resistor, VREF
+comes out of the hold without the slow-release overshoot (597.7 mV against 595.6 mV final
+at fast, startup scratch deck).
+
+## Buffer overshoot after the hold
+
+With the buffer on its own bias (46 kOhm nulling resistor), VREF overshot by 2.7 % when the
+hold let go at fast and 105 C (611 mV against 595.6 mV), so the start-up droop row failed
+there and at tt and 105 C (2.1 %). VREF slews up at the tail's rate into the Miller
+capacitor and arrives with the loop's ramp lag of about 90 mV, and the loop's ringing on
+that lag made the overshoot. A 69 kOhm nulling resistor puts the zero near 0.6 MHz, under
+the output pole, and the overshoot fell to 0.35 % (startup scratch deck at fast, 105 C).
 
 ## Regulation sense let go too early at the fast corner
 
