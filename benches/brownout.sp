@@ -1,10 +1,11 @@
-* brownout: AVDD dips to 1.0 V for 20 us and to 0.3 V for 50 us with EN high, one copy of the IP in each range
+* brownout: AVDD dips to 1.0 V for 20 us, to 0.3 V for 50 us and to 1.6 V for 8 us with EN high, one copy of the IP in each range
 .include ../cells/vildualref.spice
 
-* Ramp and settle, then the two dips with 1 us edges. Each recovery is followed by
-* 158 us at the corner supply, which the post script reads as its window.
+* Ramp and settle, then the three dips with 1 us edges. Each recovery is followed by
+* at least 151 us at the corner supply, which the post script reads as its window. The
+* short dip to 1.6 V winds the core amplifier down without stopping the core.
 vdd AVDD 0 pwl(0 0 10u {vdd} 150u {vdd} 151u 1.0 171u 1.0 172u {vdd}
-+ 330u {vdd} 331u 0.3 381u 0.3 382u {vdd})
++ 330u {vdd} 331u 0.3 381u 0.3 382u {vdd} 540u {vdd} 541u 1.6 549u 1.6 550u {vdd})
 ren AVDD EN 1k
 
 rrange600 0 RANGE600 1k
@@ -15,7 +16,7 @@ rrange1000 AVDD RANGE1000 1k
 xdut1000 AVDD 0 EN RANGE1000 VREF1000 vildualref
 xload1000 VREF1000 0 cap_cmim w=81.6u l=81.6u
 
-.tran 20n 540u 0 100n
+.tran 20n 701u 0 100n
 
 .control
 set num_threads=1

@@ -45,10 +45,10 @@ xmkd KOFF ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u
 
 * regulation sense
 * A scaled copy of the second stage (xm2 of the erramp, 30u/30u at 2.4 uA)
-* against a GATE copy of a fifth of its current. UNREG rises when STAGE1
-* falls 70 to 100 mV below its working level, as it does while the supply is
+* against a GATE copy of 2/5 of its current. UNREG rises when STAGE1
+* falls about 60 to 100 mV below its working level, as it does while the supply is
 * too low for the GATE driver.
-xmup UNREG GATE AVDD AVDD sg13_hv_pmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 32 nA
+xmup UNREG GATE AVDD AVDD sg13_hv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 64 nA
 xmun UNREG STAGE1 AVSS AVSS sg13_hv_nmos w=2u l=30u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ xm2's L, about 160 nA when regulating
 xmud UNREG ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L
 
