@@ -9,8 +9,10 @@ rrange RANGES RANGE 1k
 xdut AVDD 0 EN RANGE VREF vildualref
 xload VREF 0 cap_cmim w=81.6u l=81.6u
 
-* The sweep starts from scratch at -40 C; a 1 TOhm shunt on every node lets it converge.
-.options rshunt=1e12
+* The sweep starts from scratch at -40 C. A 100 GOhm shunt on every node lets it
+* converge with the start-up's timer, which floats while the core is off during
+* gmin stepping. With 1 TOhm the 1000 mV sweep at tt settled in the zero state.
+.options rshunt=1e11
 
 .control
 set num_threads=1
