@@ -9,10 +9,15 @@ rrange RANGES RANGE 1k
 xdut AVDD 0 EN RANGE VREF vildualref
 xload VREF 0 cap_cmim w=81.6u l=81.6u
 
-* The sweep starts from scratch at -40 C. A 100 GOhm shunt on every node lets it
-* converge with the start-up's timer, which floats while the core is off during
-* gmin stepping. With 1 TOhm the 1000 mV sweep at tt settled in the zero state.
-.options rshunt=1e11
+* Each sweep starts from scratch at -40 C, where the start-up's latch and timer also
+* have a balanced, unstable DC solution with the kick half on and the hold closed.
+* The nodesets start the solver at the running state, and a 100 GOhm shunt and a
+* gmin of 10 pS on every node let it converge there (with 1 TOhm and 1 pS alone,
+* the sweep settled in the wrong state at slow and at fast).
+.options rshunt=1e11 gmin=1e-11
+.nodeset v(xdut.xloops.VA)=0.65 v(xdut.xloops.xcore.VB)=0.65 v(xdut.xloops.xcore.VQ2)=0.6
++ v(xdut.xloops.GATE)={vdd-0.8} v(xdut.xloops.xstart.SENSE)=0 v(xdut.xloops.xstart.KOFF)={vdd}
++ v(xdut.xloops.xstart.TMR)={vdd} v(xdut.xloops.HOLD)=0
 
 .control
 set num_threads=1
