@@ -57,7 +57,7 @@ xmud UNREG ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68
 * regulation and while disabled. The delay outlasts the core's settling.
 xmt TMR GATE AVDD AVDD sg13_hv_pmos w=1u l=12u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/300 leg, about 16 nA
 xct TMR AVSS cap_cmim w=22u l=22u $ 0.73 pF, 25 to 40 us to the HOLD threshold
-xmtk TMR SENSE AVSS AVSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ restart while the kick is on
+xmtk TMR SENSE AVSS AVSS sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ restart while the kick is on; weaker than xmt until SENSE passes the latch's threshold
 xmtu TMR UNREG AVSS AVSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ restart out of regulation
 xmtl TMR WMID AVSS AVSS sg13_hv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 2 nA, so TMR is held low while the core is off
 xmte TMR ENB AVSS AVSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 3.6 V gate, long L

@@ -3,6 +3,7 @@
 import math
 
 from .core import check_running
+from .tc import from_cold
 from .wrdata import MeasureError, read_table
 
 COLD, HOT, ROOM = -40.0, 105.0, 27.0
@@ -27,6 +28,9 @@ MODEL = "vildualref_fit"
 
 def sweep(folder, name, vectors):
     temperatures, columns = read_table(folder / name, "temp-sweep", [f"v({vector})" for vector in vectors])
+    temperatures, *columns = from_cold(temperatures, *columns)
+    if not temperatures:
+        raise MeasureError(f"{name}: no point at or above {COLD:g} C")
     if abs(temperatures[0] - COLD) > SPAN_TOLERANCE or abs(temperatures[-1] - HOT) > SPAN_TOLERANCE:
         raise MeasureError(f"{name}: sweep runs from {temperatures[0]:g} to {temperatures[-1]:g} C, "
                            f"expected {COLD:g} to {HOT:g} C")

@@ -16,9 +16,23 @@ def box_tc(temperatures, volts):
 
 
 def check_span(name, temperatures):
+    if not temperatures:
+        raise MeasureError(f"{name}: no point at or above {COLD:g} C")
     if abs(temperatures[0] - COLD) > SPAN_TOLERANCE or abs(temperatures[-1] - HOT) > SPAN_TOLERANCE:
         raise MeasureError(f"{name}: sweep runs from {temperatures[0]:g} to {temperatures[-1]:g} C, "
                            f"expected {COLD:g} to {HOT:g} C")
+
+
+def from_cold(temperatures, *columns):
+    """Drop the points below COLD.
+
+    The testbench starts its sweep one step below the range, because ngspice solves a
+    sweep's first point from scratch and can settle there on a state that the next
+    point leaves.
+    """
+    first = next((index for index, temperature in enumerate(temperatures)
+                  if temperature > COLD - SPAN_TOLERANCE), len(temperatures))
+    return [temperatures[first:]] + [column[first:] for column in columns]
 
 
 def measure(folder):
@@ -27,6 +41,7 @@ def measure(folder):
     for range_mv in RANGES:
         name = f"tc_{range_mv}.dat"
         temperatures, (volts, ptats) = read_table(folder / name, "temp-sweep", ["v(vref)", "v(ptat)"])
+        temperatures, volts, ptats = from_cold(temperatures, volts, ptats)
         check_span(name, temperatures)
         sweeps[range_mv] = temperatures, volts, ptats
 

@@ -126,3 +126,22 @@ def test_sweep_must_span_the_range(tmp_path, measure, cold, hot):
     assert status == 1
     assert figures == {}
     assert "sweep runs from" in error
+
+
+def test_point_below_the_range_is_dropped(tmp_path, measure):
+    # the testbench's first point at -45 C may sit in a held state; it must not count
+    step = lambda t: 0.01 if t < -40.0 else 0.6 + 1e-5 * (t - ROOM)
+    write_sweep(tmp_path, "600", step, cold=-45.0, step=5.0)
+    write_sweep(tmp_path, "1000", curve(1.0, 1e-5), cold=-45.0, step=5.0)
+    status, figures, _, _ = measure("tc", tmp_path)
+    assert status == 0
+    assert figures["tc_600_ppm"] == pytest.approx(1e-5 / 0.6 * 1e6, rel=0.01)
+    assert figures["tc_1000_ppm"] == pytest.approx(1e-5 * 1e6, rel=0.01)
+
+
+def test_sweep_wholly_below_the_range_fails(tmp_path, measure):
+    write_sweep(tmp_path, "600", curve(0.6, 1e-5), cold=-60.0, hot=-45.0)
+    write_sweep(tmp_path, "1000", curve(1.0, 1e-5))
+    status, figures, _, error = measure("tc", tmp_path)
+    assert status == 1
+    assert figures == {}

@@ -14,7 +14,7 @@ venb ENB 0 0
 * leg sees leg A's drain voltage.
 xcore AVDD 0 GATE IOUT TAIL STAGE1 VA vildualref_core
 xamp AVDD 0 GATE TAIL STAGE1 STAGE2 STAGE2 EN ENB vildualref_erramp
-xstart AVDD 0 GATE VA EN ENB vildualref_startup
+xstart AVDD 0 GATE VA STAGE1 EN ENB HOLD vildualref_startup
 viout IOUT HELD 0
 vheld HELD FOLLOW {1.0 * (1 - follow)}
 efollow FOLLOW 0 VA 0 {follow}

@@ -208,7 +208,8 @@ venb ENB 0 0
 vgate GATE AVDD -1.2
 ereplica SHARED 0 VA 0 1
 vreplica SHARED VREPLICA 0
-xstart AVDD 0 GATE VREPLICA EN ENB vildualref_startup
+xstart AVDD 0 GATE VREPLICA STAGE1 EN ENB HOLD vildualref_startup
+vstage1 STAGE1 0 0.8
 
 .control
 set num_threads=1
