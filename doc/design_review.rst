@@ -214,3 +214,125 @@ extracted layout, unless the row says schematic.
      - startup bench at every corner and both temperature ends: start-up within 31.6 us,
        no overshoot of the final VREF. The ringing itself is not covered by a row, so the
        finding stays open here.
+
+Supply events and the repairs for them
+--------------------------------------
+
+The cases below come from supply edges, slow ramps and brown-outs, which the
+specification does not list but the IP's loads see. Each got a project row on a short
+testbench (linestep, ramp, brownout, and new figures of the startup and enable
+testbenches), and the repairs were then reviewed once more by a reviewer with no part in
+them, who worked the worst corners by hand and with single runs. Figures are from
+``signoff sim`` with the core extracted, at tt, slow and fast, unless the row names a
+scratch deck (hand runs that are not kept).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and what it gave
+   * - S1
+     - AVDD 2.4 V to 3.6 V and back in 1 us moved VREF by +8.2 % and -8.5 % at tt. On
+       an edge of slope S the GATE diode must also charge C_GS, GATE's capacitance to
+       nodes that do not follow AVDD, so each leg carries C_GS S / I_diode more current.
+       By hand, C_GS was about 0.37 pF (0.17 fF per um of overlap on 1235 um of PMOS
+       width on GATE, about 30 fF of wiring in the core and the 80 fF top-level
+       estimate), which gives 8.7 % at 1.2 V/us and 5.1 uA.
+     - major
+     - Attempt 1: the buffer's 480 um of bias devices moved to a bias of their own and
+       GATE's wiring in the core shielded by AVDD (GATE to VA, VB and IOUT fell from 77
+       to 28 fF). C_GS by hand 0.24 pF, 5.6 %. Attempt 2: a 0.29 pF MIM from AVDD to the
+       GATE driver's source, which takes C_GS S out of the driver so the diode's current
+       stays put.
+     - Rows line_step_600/1000 (3 %) and line_settle_600/1000 (10 us). Attempt 1: +6.4 /
+       -6.9 % at tt (scratch deck). Attempt 2: 1.49 to 1.79 % and 6.2 to 7.4 us over
+       the three corners, with GATE - AVDD moving 0.95 to 1.55 mV (gate_lag, printed).
+   * - S2
+     - A 1 ms ramp to 2.4 V let the hold go before the core regulated, and the core
+       loop's own overshoot (IOUT 1.054 V) reached VREF: 634 mV at tt.
+     - major
+     - A regulation sense (UNREG, a scaled copy of the amplifier's second stage against a
+       GATE copy) restarts the hold timer while STAGE1 is out of its working range, as
+       it is while the supply is too low for the GATE driver. A supply threshold was
+       tried first and dropped (doc/failures.md).
+     - Rows ramp_peak_600/1000 and ramp_startup_600/1000 at -40 C and 105 C.
+   * - S3 (F2)
+     - A dip to 1.0 V with EN high left the core half alive and nothing re-armed the
+       hold: 681 mV on recovery at slow (schematic).
+     - major
+     - UNREG re-arms the hold on the dip. After a dip deep enough to stop the core the
+       latch has leaked away and the kick starts the core again.
+     - Rows brownout_peak_600/1000 and brownout_recovery_600/1000 (dips to 1.0 V for
+       20 us, 0.3 V for 50 us and 1.6 V for 8 us). Planted fault
+       unconnected_regulation_sense cuts UNREG from the timer and is caught by
+       brownout_peak_600 (1181 mV at fast, scratch deck).
+   * - S4 (F3)
+     - VREF rang between 0.28 and 0.44 V at slow and -40 C while the kick was partly on,
+       because the kick and the replica form a loop of their own and the hold had
+       already let go.
+     - minor
+     - The hold timer restarts while SENSE is high, so VREF stays at AVSS until the kick
+       is off, and a latch holds SENSE low once it has stayed low for about 10 us. The
+       kick still lets go gradually, so the core's own ringing during the kick is not
+       removed, only kept off VREF.
+     - Rows startup_droop_600/1000 (2 %) at -40 C and 105 C.
+   * - S5 (F1)
+     - At ff, 3.6 V and -40 C the kick let go with VA - VB at 9.9 mV (schematic), 9.5 mV
+       on the extracted core.
+     - risks start-up
+     - The SENSE pull-up is half the weak current.
+     - Rows enable_release_split_600/1000 (15 mV): 19.0 mV at fast and -40 C, 24 to
+       41 mV elsewhere.
+   * - S6
+     - Supply current 53.0 uA at tt.
+     - aim
+     - Buffer on its own bias, 10.9 uA instead of 24.6 uA, with Cc 4 pF and a Miller
+       precharge during the hold.
+     - current testbench at tt: 39.1 uA.
+   * - S7
+     - The drawn core had four small asymmetries: R1B twice side by side at the centre,
+       an input pair with equal centroids but unequal spread, Metal3 trunks over two of
+       leg A's fingers only, and row-end dummies of the NMOS load sharing drains with B.
+     - minor
+     - Mirrored resistor order about a centre dummy, pair order ABBABAAB, no trunk over
+       the legs, an AVSS-tied split between each dummy and the load.
+     - vildualref_core sign-off: DRC clean, LVS match, ptat_share met, open_q2_group
+       caught.
+   * - S8
+     - Review: with a three-inverter HOLD chain no operating point of the whole circuit
+       converged, so tc, psrr and stability gave no figure.
+     - blocks tc, psrr, pm rows
+     - A single inverter to HOLD, and TMR leaks about 2 nA so it is defined while the
+       core is off. psrr and stability converge at every corner.
+     - The tc testbench's DC sweep still settles in a held or zero state at some
+       supplies (tt 3.6 V and fast). The tc and model rows stand in signoff/pending.
+   * - S9
+     - Review: VREF overshot by 2.7 % when the hold let go at fast and 105 C, because it
+       slews out of the hold at the tail's rate into Cc.
+     - blocks startup_droop
+     - Nulling resistor 69 kOhm, zero near 0.6 MHz.
+     - startup testbench: droop at most 0.9 % (fast, -40 C) on the circuit of that run.
+   * - S10
+     - Review: UNREG tripped 134 to 186 mV below STAGE1's working level, so a dip to
+       1.6 V for 8 us at fast wound the core down without re-arming the hold: 1168 mV.
+     - risks brownout rows
+     - The GATE copy of the regulation sense is doubled (2/5 of the second stage's
+       current).
+     - The brown-out testbench gained the 1.6 V dip. Scratch deck at fast: 997 mV.
+   * - S11
+     - Review: a dip to 1.7 V for 20 us at fast keeps the core regulating, and the 1.9 V
+       recovery edge in 1 us lifts VREF to 1054.6 mV (633 mV in the 600 mV range).
+     - minor (below the lowest working supply, no row)
+     - None yet. The edge is 1.6 times as steep as the line-step case from a supply
+       where the GATE driver has no headroom.
+     - Scratch deck only. Open.
+   * - S12
+     - Review: line_settle_600 at the ss, 2.4 V, 105 C crossing reads 9.75 us against
+       10 us.
+     - risks line_settle at a crossing
+     - None yet. The settling is set by the core loop's crossover (58 to 60 kHz).
+     - Not a row corner. Open.

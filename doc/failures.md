@@ -252,3 +252,30 @@ With the regulation sense at a sixteenth of the second stage's current, UNREG fe
 STAGE1 still 230 mV below its working level on a 1 ms ramp at fast, the timer ran out with
 IOUT 1.4 % high, and VREF peaked at 1038 mV. At a fifth of that current, and with a
 0.73 pF timer charged by 16 nA, VREF peaks at 1017 mV there.
+
+## Line step, first attempt
+
+Moving the buffer's bias devices off GATE and shielding GATE's wiring in the core cut the
+line step only from +7.6 / -8.1 % to +6.4 / -6.9 % at tt (scratch deck, extracted core),
+against the 3 % aim. The mirror legs themselves carry most of GATE's overlap capacitance
+to nodes that do not follow AVDD. The second attempt, the feed-forward capacitor from AVDD
+to the GATE driver's source, brought it to 1.5 to 1.8 %. With 0.38 pF the leg current was
+right but VREF still moved 2.3 % through IOUT's own junction to the n-well, and 0.29 pF
+leaves GATE slightly over-compensated, which covers that.
+
+## Temperature sweep of the whole circuit does not converge
+
+Since the start-up gained its latch and timer, the tc testbench's DC sweep, which ngspice
+solves from scratch at its first point, settles at some corners in a state that a
+transient never reaches: the timer half charged with the hold closed (VREF near 9 mV with
+the core running), or the core's zero state. We tried nodesets at the running state, a
+100 GOhm and a 10 GOhm node shunt, a gmin of 10 pS, a weaker SENSE restart of the timer, a
+2 nA leak on TMR, removing the latch, and starting the sweep at -45 C and dropping that
+point. Each fixed some supplies and broke others. With the version that lands (`signoff
+sim signoff/vildualref.toml tc --corner tt,slow,fast`), the sweep gives a running core at
+tt 2.4 and 3.0 V, slow 2.4 V and fast 2.4 V, where the box TC is 9.4 to 22.5 ppm/C. At tt
+3.6 V and fast 3.0 and 3.6 V it reports the core off at -40 C, and at slow 3.0 and 3.6 V
+one range reads 82 and 7113 ppm/C from a state that leaves the hold closed for part of
+the sweep. The tc and model rows stand
+in signoff/pending until the sweep is made robust, for example by running each temperature
+as a short transient from the start-up, or by giving the start-up a single DC solution.
