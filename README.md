@@ -14,7 +14,7 @@ thick-oxide sg13_hv device.
     ┌────┴────┐  GATE ┌─┴───────────────┐   │ IOUT       ┌─────┴──────┐
     │ startup ├──────►│ core            ├───┼───────────►│ string     │
     │ (kick,  │◄──────┤ Q1 16x, Q2 128x,│   │            │ 600/1000 mV│
-    │ replica)│  VA   │ R0, R1A, R1B,   │   │            │ taps, TGs  │
+    │ hold)   │  VA   │ R0, R1A, R1B,   │   │            │ taps, TGs  │
     └─────────┘       │ legs A B OUT,   │   │            └─────┬──────┘
                       │ amp input pair  │   │                  │ SEL
   EN ──┐              └──┬─────────▲────┘   │            ┌─────▼──────┐
@@ -63,25 +63,57 @@ testbenches got their maximum time step and tolerance, and was not run again sin
 
 ## Supply events
 
+The start-up holds VREF at AVSS until the core regulates. It kicks GATE until a replica
+npn13G2 on VA carries half the weak current, and a latch then keeps the kick off once SENSE
+has stayed low for about 10 us. A timer (TMR, 0.73 pF charged from a copy of GATE's
+current) restarts while the kick is on, while the core loop is out of regulation and while
+EN is low, and HOLD shorts VREF to AVSS until it has run out. The loop is out of regulation
+when UNREG, a scaled copy of the amplifier's second stage, sees STAGE1 fall well below its
+working level, as it does whenever the supply is too low for the GATE driver (below 1.8 to
+2.0 V, depending on the corner). So a slow ramp or a brown-out keeps VREF at AVSS until the
+core has settled, and the core's own overshoot never reaches VREF. On supply edges, a
+0.29 pF capacitor from AVDD to the GATE driver's source takes out of the driver the current
+that GATE's capacitance to AVSS, VA, VB and IOUT draws, so the mirror legs keep their
+current.
+
 Three testbenches and two of the older ones check VREF through supply events. Each holds
 one copy of the IP in each range, with EN tied to AVDD through 1 kOhm and 10 pF on VREF,
 writes its traces with wrdata, and a `python3 -m measure` command prints the figures. The
 rows are the project's own, at the end of `signoff/vildualref.toml`.
 
-| Testbench | Stimulus | Figures, each range |
-|---|---|---|
-| linestep | AVDD 2.4 V to 3.6 V at 150 us and back at 250 us, 1 us edges | largest move of VREF from its settled level (% of nominal), settling to 0.1 % (us), and the largest move of GATE - AVDD during the edges (mV, printed only) |
-| ramp | AVDD 0 to 2.4 V in 1 ms, run to 1.2 ms, at -40 C and 105 C | highest VREF (mV), settling to 1 % after the ramp ends (us) |
-| brownout | AVDD up to the corner's supply in 10 us, a dip to 1.0 V for 20 us at 150 us and one to 0.3 V for 50 us at 330 us, 1 us edges | highest VREF from each recovery edge on (mV), settling to 1 % after it (us), the worse dip |
-| startup | as in the start-up rows | largest fall of VREF after it first reaches half its final level (% of final) |
-| enable | EN rises at 1 us and at 200 us | VA - VB where SENSE falls through 0.4 V for the last time after each rising edge, the lower of the two (mV) |
+| Testbench | Stimulus | Figures, each range | Bound |
+|---|---|---|---|
+| linestep | AVDD 2.4 V to 3.6 V at 150 us and back at 250 us, 1 us edges | largest move of VREF from its settled level (% of nominal), settling to 0.1 % (us), and the largest move of GATE - AVDD during the edges (mV, printed only) | 3 %, 10 us |
+| ramp | AVDD 0 to 2.4 V in 1 ms, run to 1.2 ms, at -40 C and 105 C | highest VREF (mV), settling to 1 % after the ramp ends (us) | 630 / 1050 mV, 100 us |
+| brownout | AVDD up to the corner's supply in 10 us, then dips to 1.0 V for 20 us at 150 us, to 0.3 V for 50 us at 330 us and to 1.6 V for 8 us at 540 us, 1 us edges | highest VREF from each recovery edge on (mV), settling to 1 % after it (us), the worst dip | 630 / 1050 mV, 100 us |
+| startup | as in the start-up rows | largest fall of VREF after it first reaches half its final level (% of final) | 2 % |
+| enable | EN rises at 1 us and at 200 us | VA - VB where SENSE falls through 0.4 V for the last time after each rising edge, the lower of the two (mV) | at least 15 mV |
 
 An event's window runs from its edge to the next event or to the end of the run, and its
 settled level is VREF at the end of that window. Settling is counted from the end of the
 edge. A core that has stopped there (less than 20 mV across R0) reads the whole window,
 which is why the brown-out and ramp windows are at least 150 us long. The brownout
-testbench also writes the kick's gate (SENSE) and the buffer's hold node for both copies,
-to show what was re-armed by each dip.
+testbench also writes SENSE and HOLD for both copies, to show what was re-armed by each
+dip. `python3 doc/plot_supply_events.py` draws the line step and the brown-out from a
+sign-off run's folders (doc/curve_supply_events.png).
+
+## Supply current
+
+| Block | AVDD current at tt (uA) | What draws it |
+|---|---|---|
+| vildualref_core | 14.92 | legs A, B and OUT, 4.8 uA each |
+| vildualref_erramp | 12.95 | tail 4.8, second stage 2.4, GATE diode 5.1 |
+| vildualref_buffer | 10.85 (600 mV), 10.84 (1000 mV) | output source 7.6, tail 1.6, own bias 1.6 |
+| vildualref_startup | 0.86 | weak reference, replica, copies for the latch, timer and regulation sense, and the HOLD inverter while TMR is still rising (see below) |
+| vildualref_control | under 0.001 | leakage |
+| Total | 39.59 (600 mV), 38.93 (1000 mV) | limit 64 |
+
+The figures are from the current testbench (`signoff sim signoff/vildualref.toml current
+--corner tt --samples 0`), which wires the leaves as the top level does with a 0 V source
+in each block's supply. The 600 mV figures are taken 100 to 120 us after EN rises, while
+TMR is still climbing through the HOLD inverter's weak PMOS, which then passes about
+0.5 uA; the 1000 mV figures, 220 to 240 us after EN, are the settled ones. The GATE diode
+can't be cut, because the supply-edge repair depends on its current.
 
 ## Pins
 

@@ -12,8 +12,9 @@ across R1 plus the PTAT current set by the VBE difference of Q1 and Q2 (128 npn1
 R0. A third leg copies I into an rppd string, and a transmission gate picks the 600 mV tap
 or the 1000 mV top of the string. A two-stage Miller buffer copies the tap onto VREF. A
 self-biased start-up kicks the core out of its zero-current state and lets go once the
-core conducts. With EN low every block is off, VREF is pulled to AVSS and only leakage
-flows.
+core conducts, and it holds VREF at AVSS until the core loop regulates, so slow ramps and
+brown-outs never show the core's own settling on VREF. With EN low every block is off,
+VREF is pulled to AVSS and only leakage flows.
 
 ## Pins
 
@@ -132,8 +133,8 @@ range, and the table gives both.
 ## Area
 
 The drawn core (the npn array, R0, R1A and R1B, the three mirror legs, and the error
-amplifier's input pair with its load) measures 291.0 um by 118.0 um, and signoff's area
-figure is 34346 um2. The other blocks (error amplifier second stage and compensation,
+amplifier's input pair with its load) measures 291.0 um by 120.0 um, and signoff's area
+figure is 34928 um2. The other blocks (error amplifier second stage and compensation,
 start-up, string, buffer and control) are not drawn. Their devices take about 19400 um2
 (gate areas, MIM capacitors, and three times the drawn area of each resistor to allow for
 spacing), most of it in the two Miller capacitors (6400 um2 and 2916 um2). At twice that
@@ -151,8 +152,8 @@ PSRR against frequency into 10 pF (psrr testbench, extracted core):
 ![PSRR](curve_psrr.png)
 
 Start-up at the slow corner and -40 C, AVDD ramped from 0 to 2.4 V in 10 us (startup
-testbench, extracted core). VREF first rises to about two thirds of its final value and
-rings there for about 10 us, then settles to its final value from below:
+testbench, extracted core). VREF stays at AVSS while the kick is on and the core settles,
+and rises once the hold timer has run out:
 
 ![start-up](curve_startup.png)
 
@@ -182,7 +183,13 @@ The curves are drawn by doc/plot_curves.py from the folders of the sign-off run 
 - Start-up over 30 mismatch samples (`make startup30`) ran on the schematic.
 - Mismatch was run at tt only.
 - The AVDD current was simulated in each range and with EN low, not during a range toggle.
-- Three findings of the design review stay open (doc/design_review.rst). The start-up
-  replica has little margin at ff, 3.6 V and -40 C (F1), VREF overshoots to 681 mV on
-  recovery from a brown-out to 1.0 V (F2, schematic, no testbench), and VREF rings during
-  start-up at -40 C (F3).
+- The tc testbench's DC sweep does not converge at every supply since the start-up gained
+  its latch and timer (doc/failures.md), so the TC rows at tt 3.6 V, slow 3.0 and 3.6 V and
+  fast 3.0 and 3.6 V, and the model rows, which use that sweep, are open in
+  signoff/pending. The TC figures above come from the supplies where it converges.
+- The line regulation table and the model's figures come from the model fitted on the
+  previous circuit and were not run again (`make grid` needs a model card from a run whose
+  tc sweep converges).
+- Two findings of the last review stay open (doc/design_review.rst): a dip to 1.7 V for
+  20 us at fast lifts VREF to 1054.6 mV on recovery (S11, scratch deck, no row), and the
+  line-step settling at the ss, 2.4 V, 105 C crossing is 9.75 us against 10 us (S12).
