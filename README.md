@@ -28,13 +28,17 @@ thick-oxide sg13_hv device.
 
 ## Results
 
-Every figure is from transistors unless the model column gives it. The schematic column is
-from `signoff sim signoff/vildualref.toml BENCH --corner tt --schematic --samples 0`. The
-extracted columns are from `signoff run signoff/vildualref.toml`, with the core simulated
-from its extracted layout. The model column is the Verilog-A model fitted at tt from block
-simulations (the model testbench of the same run). Corners: tt is 3.0 V and 27 C; slow is
-ss, 2.4 V, -40 C with wcs passives and HBT; fast is ff, 3.6 V, 105 C with bcs. The
-datasheet, doc/datasheet.md, gives every figure with its conditions and its curves.
+The table below was made on the circuit before the supply-event repairs and has not been
+made again for this version. Runs of this version (`signoff sim signoff/vildualref.toml
+BENCH --corner tt,slow,fast --samples 0`, extracted core, made while the last start-up
+changes were going in) gave: AVDD current 39.1 / 38.9 uA at tt (35.8 to 42.8 uA over the
+corners); VREF 599.87 / 999.90 mV at tt, 595.5 to 602.6 mV and 992.6 to 1004.4 mV over the
+corners; PSRR at 10 kHz at least 52.07 dB (fast, 1000 mV), at 1 kHz 54.89 dB there (stretch
+row missed); core phase margin 76.9 to 86.3 deg, gain margin 12.3 to 12.8 dB; buffer phase
+margin 72.6 to 79.0 deg; range toggle within 2.6 us; start-up within 70 us (slow, -40 C);
+line step 1.49 to 1.79 % with settling within 7.4 us. The box TC is 9.4 to 22.5 ppm/C where
+the tc testbench's sweep converges, and the TC and model rows are open in signoff/pending
+(doc/failures.md). The sign-off run of this version is the reference for every figure.
 
 | Figure | Limit | Schematic, tt | Extracted, tt | Extracted, slow | Extracted, fast | Model, tt |
 |---|---|---|---|---|---|---|
@@ -95,7 +99,7 @@ edge. A core that has stopped there (less than 20 mV across R0) reads the whole 
 which is why the brown-out and ramp windows are at least 150 us long. The brownout
 testbench also writes SENSE and HOLD for both copies, to show what was re-armed by each
 dip. `python3 doc/plot_supply_events.py` draws the line step and the brown-out from a
-sign-off run's folders (doc/curve_supply_events.png).
+sign-off run's folders into doc/curve_supply_events.png, which is not committed yet.
 
 ## Supply current
 
