@@ -41,7 +41,10 @@ driven from any AVDD-level logic.
 ## Electrical characteristics
 
 Every figure is from transistors in ngspice, with the core simulated from its extracted
-layout and the other blocks from their schematics (they are not drawn). The figures come
+layout and the other blocks from their schematics (they are not drawn). The tables of
+this section and of the supply current were made on the circuit before the supply-event
+repairs and have not been made again; the README's results section gives this version's
+figures from single-bench runs, and the supply current by block. The figures come
 from `signoff run signoff/vildualref.toml` on this version of the circuit, from the folder
 it writes (build/signoff/vildualref/spec), unless the source column names another run.
 The corners are tt (3.0 V, 27 C), slow (ss MOS, wcs passives and HBT, 2.4 V, -40 C) and
