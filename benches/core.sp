@@ -41,7 +41,7 @@ ven EN 0 pwl(0 0 1u 0 1.01u {vdd})
 venb ENB 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
 xcore AVDD 0 GATE IOUT TAIL STAGE1 VA vildualref_core
 xamp AVDD 0 GATE TAIL STAGE1 STAGE2 STAGE2 EN ENB vildualref_erramp
-xstart AVDD 0 GATE VA EN ENB vildualref_startup
+xstart AVDD 0 GATE VA STAGE1 EN ENB HOLD vildualref_startup
 xcopy IOUT 0 r1_copy
 
 * kT/q at the run's temperature

@@ -40,8 +40,8 @@ def save(figure, name):
 figure, axes = plt.subplots(1, 2, figsize=SIZE)
 for side, range_mv in zip(axes, ("600", "1000")):
     for run, label in CORNERS.items():
-        temperatures, (volts, _) = read_table(folder("tc", TC_RUNS[run]) / f"tc_{range_mv}.dat",
-                                              "temp-sweep", ["v(vref)", "v(ptat)"])
+        temperatures, (volts, _, _) = read_table(folder("tc", TC_RUNS[run]) / f"tc_{range_mv}.dat",
+                                                 "temperature", ["v(vref)", "v(ptat)", "v(drift)"])
         side.plot(temperatures, [v * 1e3 for v in volts], label=label)
     side.set_title(f"{range_mv} mV range")
     side.set_xlabel("temperature (C)")

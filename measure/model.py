@@ -3,7 +3,7 @@
 import math
 
 from .core import check_running
-from .tc import from_cold
+from .tc import SCALE as TC_SCALE, check_settled
 from .wrdata import MeasureError, read_table
 
 COLD, HOT, ROOM = -40.0, 105.0, 27.0
@@ -26,11 +26,8 @@ CUBICS = ("vbe", "eta", "replica", "k1_600", "k0_600", "k1_1000", "k0_1000", "of
 MODEL = "vildualref_fit"
 
 
-def sweep(folder, name, vectors):
-    temperatures, columns = read_table(folder / name, "temp-sweep", [f"v({vector})" for vector in vectors])
-    temperatures, *columns = from_cold(temperatures, *columns)
-    if not temperatures:
-        raise MeasureError(f"{name}: no point at or above {COLD:g} C")
+def sweep(folder, name, vectors, scale="temp-sweep"):
+    temperatures, columns = read_table(folder / name, scale, [f"v({vector})" for vector in vectors])
     if abs(temperatures[0] - COLD) > SPAN_TOLERANCE or abs(temperatures[-1] - HOT) > SPAN_TOLERANCE:
         raise MeasureError(f"{name}: sweep runs from {temperatures[0]:g} to {temperatures[-1]:g} C, "
                            f"expected {COLD:g} to {HOT:g} C")
@@ -163,8 +160,9 @@ def error(folder):
     figures, problems = [], []
     for name in RANGES:
         try:
-            temperatures, (vref, ptat) = sweep(folder, f"tc_{name}.dat", ["vref", "ptat"])
+            temperatures, (vref, ptat, drift) = sweep(folder, f"tc_{name}.dat", ["vref", "ptat", "drift"], TC_SCALE)
             check_running(f"tc_{name}.dat", temperatures, ptat, "C")
+            check_settled(f"tc_{name}.dat", temperatures, drift)
             model_temperatures, (model,) = sweep(folder, f"model_{name}.dat", ["vref"])
             same_grid(temperatures, model_temperatures, (f"tc_{name}.dat", f"model_{name}.dat"))
             worst, _ = worst_error(model, vref)

@@ -24,8 +24,8 @@ def good_run(folder, command):
     if command == "tc":
         for range_mv, level in (("600", 0.6), ("1000", 1.0)):
             temperatures, volts = sample(lambda t: level + 2e-5 * (t - 27), -40.0, 105.0, 5.0)
-            write_table(folder / f"tc_{range_mv}.dat", ("temp-sweep", temperatures),
-                        [("vref", volts), ("ptat", [0.054] * len(volts))])
+            write_table(folder / f"tc_{range_mv}.dat", ("temperature", temperatures),
+                        [("vref", volts), ("ptat", [0.054] * len(volts)), ("drift", [0.0] * len(volts))])
     elif command == "startup":
         for range_mv, level in (("600", 0.6), ("1000", 1.0)):
             times, volts = sample(lambda t: level * (1 - math.exp(-t / 10e-6)), 0.0, 300e-6, 1e-6)

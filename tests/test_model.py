@@ -14,9 +14,9 @@ def thermal_voltage(t):
     return KT_Q * (t + 273.15)
 
 
-def table(folder, name, columns, step=5.0):
+def table(folder, name, columns, step=5.0, scale="temp-sweep"):
     temperatures, _ = sample(lambda t: t, -40.0, 105.0, step)
-    write_table(folder / name, ("temp-sweep", temperatures),
+    write_table(folder / name, (scale, temperatures),
                 [(title, [function(t) for t in temperatures]) for title, function in columns])
 
 
@@ -40,7 +40,9 @@ def write_blocks(folder, vbe=lambda t: 0.62 - 1.8e-3 * (t - ROOM)):
 
 
 def write_sweeps(folder, range_mv, transistors, model, step=5.0):
-    table(folder, f"tc_{range_mv}.dat", [("vref", transistors), ("ptat", lambda t: 0.054)], step)
+    # the tc testbench writes one operating point a temperature, on its own scale
+    table(folder, f"tc_{range_mv}.dat", [("vref", transistors), ("ptat", lambda t: 0.054), ("drift", lambda t: 0.0)],
+          step, "temperature")
     table(folder, f"model_{range_mv}.dat", [("vref", model)], step)
 
 
@@ -172,7 +174,8 @@ def test_model_on_other_temperatures_fails(tmp_path, measure):
 def test_core_off_in_the_sweep_fails(tmp_path, measure):
     write_sweeps(tmp_path, "600", lambda t: 0.6, lambda t: 0.6)
     write_sweeps(tmp_path, "1000", lambda t: 1.0, lambda t: 1.0)
-    table(tmp_path, "tc_1000.dat", [("vref", lambda t: 1.0), ("ptat", lambda t: 0.001 if t < -30 else 0.05)])
+    table(tmp_path, "tc_1000.dat", [("vref", lambda t: 1.0), ("ptat", lambda t: 0.001 if t < -30 else 0.05),
+                                    ("drift", lambda t: 0.0)], scale="temperature")
     status, figures, _, error = measure("model", "error", tmp_path)
     assert status == 1
     assert list(figures) == ["model_err_600_mv"]

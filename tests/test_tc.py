@@ -12,11 +12,13 @@ def curve(reference, slope, curvature=0.0, gain=1.0):
     return lambda t: reference + gain * (slope * (t - ROOM) - curvature * (t - ROOM) ** 2)
 
 
-def write_sweep(folder, range_mv, function, cold=-40.0, hot=105.0, step=1.0, ptat=lambda t: RUNNING):
+def write_sweep(folder, range_mv, function, cold=-40.0, hot=105.0, step=1.0, ptat=lambda t: RUNNING,
+                drift=lambda t: 0.0):
     temperatures, volts = sample(function, cold, hot, step)
     _, ptats = sample(ptat, cold, hot, step)
-    write_table(folder / f"tc_{range_mv}.dat", ("temp-sweep", temperatures),
-                [("vref", volts), ("ptat", ptats)])
+    _, drifts = sample(drift, cold, hot, step)
+    write_table(folder / f"tc_{range_mv}.dat", ("temperature", temperatures),
+                [("vref", volts), ("ptat", ptats), ("drift", drifts)])
 
 
 def analytic_tc(reference, slope, curvature, gain=1.0):
@@ -128,20 +130,23 @@ def test_sweep_must_span_the_range(tmp_path, measure, cold, hot):
     assert "sweep runs from" in error
 
 
-def test_point_below_the_range_is_dropped(tmp_path, measure):
-    # the testbench's first point at -45 C may sit in a held state; it must not count
-    step = lambda t: 0.01 if t < -40.0 else 0.6 + 1e-5 * (t - ROOM)
-    write_sweep(tmp_path, "600", step, cold=-45.0, step=5.0)
-    write_sweep(tmp_path, "1000", curve(1.0, 1e-5), cold=-45.0, step=5.0)
+@pytest.mark.parametrize("bad, good, drift", [
+    ("600", "1000", lambda t: 51e-6 if t == 60.0 else 0.0),
+    ("1000", "600", lambda t: -0.002 if t == -40.0 else 1e-6),
+])
+def test_unsettled_point_drops_that_range(tmp_path, measure, bad, good, drift):
+    # VREF still moving when it was read: that range gets no figure
+    write_sweep(tmp_path, good, curve(0.6 if good == "600" else 1.0, 1e-5))
+    write_sweep(tmp_path, bad, curve(0.6 if bad == "600" else 1.0, 1e-5), drift=drift)
+    status, figures, _, error = measure("tc", tmp_path)
+    assert status == 1
+    assert list(figures) == [f"tc_{good}_ppm"]
+    assert f"tc_{bad}.dat: VREF still moving" in error
+
+
+def test_drift_within_bound_is_measured(tmp_path, measure):
+    write_sweep(tmp_path, "600", curve(0.6, 1e-5), drift=lambda t: 49e-6)
+    write_sweep(tmp_path, "1000", curve(1.0, 1e-5), drift=lambda t: -49e-6)
     status, figures, _, _ = measure("tc", tmp_path)
     assert status == 0
     assert figures["tc_600_ppm"] == pytest.approx(1e-5 / 0.6 * 1e6, rel=0.01)
-    assert figures["tc_1000_ppm"] == pytest.approx(1e-5 * 1e6, rel=0.01)
-
-
-def test_sweep_wholly_below_the_range_fails(tmp_path, measure):
-    write_sweep(tmp_path, "600", curve(0.6, 1e-5), cold=-60.0, hot=-45.0)
-    write_sweep(tmp_path, "1000", curve(1.0, 1e-5))
-    status, figures, _, error = measure("tc", tmp_path)
-    assert status == 1
-    assert figures == {}

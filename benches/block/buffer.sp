@@ -2,10 +2,11 @@
 .include header.spice
 .include cells.spice
 
-* supply and enable
+* supply and enable, hold released
 vdd AVDD 0 {vdd}
 ven EN AVDD 0
 venb ENB 0 0
+vhold HOLD 0 0
 
 * GATE from a copy of a core leg, diode-connected at the core's 5 uA
 xleg GATE GATE AVDD AVDD sg13_hv_pmos w=200u l=8u ng=10 as=44p ad=38p ps=244.4u pd=203.8u
@@ -14,7 +15,7 @@ ibias GATE 0 5u
 * unity-gain buffer on an ideal tap, 10 pF load
 .param tap=0.6
 vsel SEL 0 {tap}
-xbuf AVDD 0 GATE SEL VREF VREF EN ENB vildualref_buffer
+xbuf AVDD 0 GATE SEL VREF VREF EN ENB HOLD vildualref_buffer
 xload VREF 0 cap_cmim w=81.6u l=81.6u
 
 * a 1 TOhm shunt on every node keeps the Miller node defined at DC

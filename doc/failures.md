@@ -265,17 +265,36 @@ leaves GATE slightly over-compensated, which covers that.
 
 ## Temperature sweep of the whole circuit does not converge
 
-Since the start-up gained its latch and timer, the tc testbench's DC sweep, which ngspice
-solves from scratch at its first point, settles at some corners in a state that a
-transient never reaches: the timer half charged with the hold closed (VREF near 9 mV with
-the core running), or the core's zero state. We tried nodesets at the running state, a
-100 GOhm and a 10 GOhm node shunt, a gmin of 10 pS, a weaker SENSE restart of the timer, a
-2 nA leak on TMR, removing the latch, and starting the sweep at -45 C and dropping that
-point. Each fixed some supplies and broke others. With the version that lands (`signoff
-sim signoff/vildualref.toml tc --corner tt,slow,fast`), the sweep gives a running core at
-tt 2.4 and 3.0 V, slow 2.4 V and fast 2.4 V, where the box TC is 9.4 to 22.5 ppm/C. At tt
-3.6 V and fast 3.0 and 3.6 V it reports the core off at -40 C, and at slow 3.0 and 3.6 V
-one range reads 82 and 7113 ppm/C from a state that leaves the hold closed for part of
-the sweep. The tc and model rows stand
-in signoff/pending until the sweep is made robust, for example by running each temperature
-as a short transient from the start-up, or by giving the start-up a single DC solution.
+Since the start-up gained its latch and timer, the tc testbench's DC sweep settled at some
+corners in a state that a transient never reaches: the timer half charged with the hold
+closed (VREF near 9 mV with the core running), or the core's zero state. We tried nodesets
+at the running state, a 100 GOhm and a 10 GOhm node shunt, a gmin of 10 pS, a weaker SENSE
+restart of the timer, a 2 nA leak on TMR, removing the latch, and starting the sweep at
+-45 C and dropping that point. Each fixed some supplies and broke others.
+
+Cause, found in the run logs and a scratch copy of the tt, 3.6 V run: where Newton
+iteration, gmin stepping and source stepping fail, ngspice falls back to a transient
+operating point of 10 us by default, and takes the state reached then as the operating
+point. 10 us is less than the hold timer needs (25 to 40 us), hence the half-charged
+timer. With that fallback lengthened to 300 us, the first point came out right, but 5 C
+later the sweep solved the point afresh and settled on a state 0.9 % low (594.6 against
+599.9 mV at -35 C, with VA = VB and a delta-VBE 1.15 mV smaller), and went on from it;
+a transient operating point at -35 C gives 599.9 mV. Why a fresh solve finds that state
+was not found.
+
+Second attempt: one transient operating point a temperature (`optran 0 0 0 STEP 150u 0`,
+a power-up at that temperature with the supply there from the start). At every corner and
+supply, some temperatures stopped with "timestep too small": the node voltages turned NaN
+after a singular matrix at one of the 53 row-end dummy npn13G2 of the drawn core, whose
+terminals are all on AVSS. That happened with steps of 500, 200 and 100 ns (1 to 9
+temperatures of 60 a run with 100 ns).
+
+Fix: the tc testbench runs a transient at each temperature from -40 to 105 C in 5 C
+steps, as the vref testbench does: the supply is there from the start, EN rises at 1 us,
+the 600 mV range is read from 140 to 150 us, RANGE rises at 150 us and the 1000 mV range
+is read from 240 to 250 us. The initial operating point is the disabled circuit's, which
+converges. The table also carries how far VREF moved over the 20 us before each reading,
+and the measurement refuses a range in which that exceeds 50 uV (0.6 ppm/C of box TC in
+the 600 mV range). At tt, 3.0 V and -40 C the transient reads 599.649 mV and the
+transient operating point 599.896 mV, both settled (delta-VBE differs by 48 uV); the
+cause of that 0.04 % was not found, and it moves the box TC by 3 ppm/C at most.
