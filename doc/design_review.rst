@@ -258,7 +258,8 @@ scratch deck (hand runs that are not kept).
      - A regulation sense (UNREG, a scaled copy of the amplifier's second stage against a
        GATE copy) restarts the hold timer while STAGE1 is out of its working range, as
        it is while the supply is too low for the GATE driver. A supply threshold was
-       tried first and dropped (doc/failures.md).
+       tried first and dropped (Design failures, "Supply detector threshold spread over
+       the corners").
      - Rows ramp_peak_600/1000 and ramp_startup_600/1000 at -40 C and 105 C.
    * - S3 (F2)
      - A dip to 1.0 V with EN high left the core half alive and nothing re-armed the
@@ -308,8 +309,10 @@ scratch deck (hand runs that are not kept).
      - blocks tc, psrr, pm rows
      - A single inverter to HOLD, and TMR leaks about 2 nA so it is defined while the
        core is off. psrr and stability converge at every corner.
-     - The tc testbench's DC sweep still settles in a held or zero state at some
-       supplies (tt 3.6 V and fast). The tc and model rows stand in signoff/pending.
+     - The tc testbench's DC sweep still settled in a held or zero state at some
+       supplies (tt 3.6 V and fast). It now runs a transient at each temperature, as
+       the vref testbench does, and the tc and model rows are met at every corner
+       (Design failures, "Temperature sweep of the whole circuit does not converge").
    * - S9
      - Review: VREF overshot by 2.7 % when the hold let go at fast and 105 C, because it
        slews out of the hold at the tail's rate into Cc.

@@ -298,3 +298,15 @@ and the measurement refuses a range in which that exceeds 50 uV (0.6 ppm/C of bo
 the 600 mV range). At tt, 3.0 V and -40 C the transient reads 599.649 mV and the
 transient operating point 599.896 mV, both settled (delta-VBE differs by 48 uV); the
 cause of that 0.04 % was not found, and it moves the box TC by 3 ppm/C at most.
+
+## Start-up and ramp runs at the slow corner and 105 C outlasted the time limit
+
+In the clean-clone run of .ci/run on the commit that moved the tc testbench to transients,
+the startup and ramp runs at the slow corner and 105 C were still going after about 30
+minutes, so their rows were not measured; the same runs at -40 C take a minute or two.
+A scratch copy of the startup run, stopped at 4 us, spent 142 of 186 s factoring the
+matrix with ngspice's default linear solver, Sparse 1.3, against 2.8 s at -40 C for a
+similar number of iterations (554 against 409). With KLU (`klu` among the [spice] options
+of the sign-off configuration) the same 4 us took 1.5 s with the same 554 iterations, the
+vref testbench at tt gave the same figures to the last printed digit, and the startup and
+ramp testbenches at the slow corner finished in 34 s and 74 s (`signoff sim`).
