@@ -18,6 +18,10 @@ xload1000 VREF1000 0 cap_cmim w=81.6u l=81.6u
 
 .tran 20n 701u 0 100n
 
+* KLU as the linear solver: with Sparse, the default, the startup and ramp runs at the
+* slow corner and 105 C outlasted signoff's time limit (Design failures, "Start-up and
+* ramp runs at the slow corner and 105 C outlasted the time limit").
+.options klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -13,6 +13,10 @@ rrange RANGES RANGE 1k
 xdut AVDD 0 EN RANGE VREF vildualref
 xload VREF 0 cap_cmim w=81.6u l=81.6u
 
+* KLU as the linear solver: with Sparse, the default, the startup and ramp runs at the
+* slow corner and 105 C outlasted signoff's time limit (Design failures, "Start-up and
+* ramp runs at the slow corner and 105 C outlasted the time limit").
+.options klu
 .control
 set num_threads=1
 set wr_singlescale

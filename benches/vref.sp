@@ -11,6 +11,10 @@ xload VREF 0 cap_cmim w=81.6u l=81.6u
 
 .tran 20n 240u 0 1u
 
+* KLU as the linear solver: with Sparse, the default, the startup and ramp runs at the
+* slow corner and 105 C outlasted signoff's time limit (Design failures, "Start-up and
+* ramp runs at the slow corner and 105 C outlasted the time limit").
+.options klu
 .control
 set num_threads=1
 run

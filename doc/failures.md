@@ -306,7 +306,21 @@ the startup and ramp runs at the slow corner and 105 C were still going after ab
 minutes, so their rows were not measured; the same runs at -40 C take a minute or two.
 A scratch copy of the startup run, stopped at 4 us, spent 142 of 186 s factoring the
 matrix with ngspice's default linear solver, Sparse 1.3, against 2.8 s at -40 C for a
-similar number of iterations (554 against 409). With KLU (`klu` among the [spice] options
-of the sign-off configuration) the same 4 us took 1.5 s with the same 554 iterations, the
-vref testbench at tt gave the same figures to the last printed digit, and the startup and
-ramp testbenches at the slow corner finished in 34 s and 74 s (`signoff sim`).
+similar number of iterations (554 against 409). With KLU the same 4 us took 1.5 s with the
+same 554 iterations, the vref testbench at tt gave the same figures to the last printed
+digit, and the startup and ramp testbenches at the slow corner finished in 34 s and 74 s
+(`signoff sim`).
+
+First fix: `klu` among the [spice] options of the sign-off configuration, for every bench.
+In the next clean-clone run the startup and ramp rows were met, but two things broke that
+lean on nodesets. The npn_group block deck of the model bench, whose mirror and amplifier
+are ideal and which keeps its zero state out with a nodeset on VA, came out in that zero
+state at the slow corner, and nodesets on more of its nodes were refused by KLU ("KLU mode
+cannot create a new element") or did not help. And with the planted fault
+undegenerated_driver, the stability testbench's operating point at the fast corner, also
+steered by nodesets, stopped with "timestep too small", so the fault gave no value there.
+Both had worked with Sparse.
+
+Fix: KLU is named in the transient testbenches only (`.options klu` in vref, tc, startup,
+enable, toggle, linestep, ramp, brownout and current), which use no nodesets. The op and
+ac testbenches (psrr, stability, the model's DC sweeps and the block decks) keep Sparse.
