@@ -1,12 +1,21 @@
 # Draws vildualref_core with the kit's PCells, run as $PYTHON_EXE layout/vildualref_core.py [out.gds]
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from collections import defaultdict
 
 import klayout.db as db
 
 KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
 sys.path[:0] = [KIT + "/libs.tech/klayout/python", KIT + "/libs.tech/klayout/python/pycell4klayout-api/source/python"]
+
+# The kit's PCell library writes its preprocessed modules under one fixed name in the temp
+# folder and removes them; two drawings at once (signoff builds its faults side by side)
+# removed each other's file. Each drawing gets a temp folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="vildualref_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # npn array, 3 x 3 groups of 4 x 4 inside a ring of dummies

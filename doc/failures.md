@@ -324,3 +324,13 @@ Both had worked with Sparse.
 Fix: KLU is named in the transient testbenches only (`.options klu` in vref, tc, startup,
 enable, toggle, linestep, ramp, brownout and current), which use no nodesets. The op and
 ac testbenches (psrr, stability, the model's DC sweeps and the block decks) keep Sparse.
+
+## Two layout drawings at once broke each other
+
+In the clean-clone run of .ci/run on commit 7d5d35f, the planted fault
+swapped_amplifier_inputs gave no verdict: its build, `make layout`, stopped with
+"FileNotFoundError: /tmp/bondpad_code_pre.py". The kit's PCell library writes each
+preprocessed module under one fixed name in the temp folder and removes it after loading,
+and signoff builds the faults side by side, so one drawing removed the file that another
+was loading. layout/vildualref_core.py now gives each drawing a temp folder of its own
+before it loads the library, and removes it at exit.
