@@ -71,7 +71,7 @@ for range_mv in ("600", "1000"):
                                    "time", ["v(vref)", "v(ptat)"])
     side.plot([t * 1e6 for t in times], volts, label=f"VREF, {range_mv} mV range")
 side.plot([0, 10, 300], [0, 2.4, 2.4], "k--", linewidth=0.8, label="AVDD")
-side.set_xlim(0, 80)
+side.set_xlim(0, 150)
 side.set_xlabel("time (us)")
 side.set_ylabel("V")
 side.set_title("AVDD ramped 0 to 2.4 V in 10 us, slow, -40 C")

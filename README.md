@@ -28,42 +28,53 @@ thick-oxide sg13_hv device.
 
 ## Results
 
-The table below was made on the circuit before the supply-event repairs and has not been
-made again for this version. Runs of this version (`signoff sim signoff/vildualref.toml
-BENCH --corner tt,slow,fast --samples 0`, extracted core, made while the last start-up
-changes were going in) gave: AVDD current 39.1 / 38.9 uA at tt (35.8 to 42.8 uA over the
-corners); VREF 599.87 / 999.90 mV at tt, 595.5 to 602.6 mV and 992.6 to 1004.4 mV over the
-corners; PSRR at 10 kHz at least 52.07 dB (fast, 1000 mV), at 1 kHz 54.89 dB there (stretch
-row missed); core phase margin 76.9 to 86.3 deg, gain margin 12.3 to 12.8 dB; buffer phase
-margin 72.6 to 79.0 deg; range toggle within 2.6 us; start-up within 70 us (slow, -40 C);
-line step 1.49 to 1.79 % with settling within 7.4 us. The box TC is 9.4 to 22.5 ppm/C where
-the tc testbench's sweep converges, and the TC and model rows are open in signoff/pending
-(doc/failures.md). The sign-off run of this version is the reference for every figure.
+Every figure below is from the clean-clone run of `.ci/run` on commit 1172666 (`signoff run
+signoff/vildualref.toml`, SIGNOFF PASS for the specification's rows), read from the
+folder it writes, build/signoff/vildualref/spec (table.md and values.csv). The core is
+simulated from its extracted layout and the other blocks from their schematics, which are
+not drawn. The corners are tt (3.0 V, 27 C), slow (ss MOS, wcs passives and HBT, 2.4 V,
+-40 C) and fast (ff MOS, bcs, 3.6 V, 105 C); rows with an `at` key run at more supplies or
+temperatures at each corner, and each cell gives the worst of them. The AVDD current at
+slow and fast is read from the vref runs of the same folder; its row is held at tt only.
+Rows marked "project" are the project's own and not the specification's.
 
-| Figure | Limit | Schematic, tt | Extracted, tt | Extracted, slow | Extracted, fast | Model, tt |
-|---|---|---|---|---|---|---|
-| VREF, 600 mV range (mV) | 594 to 606 at tt, 582 to 618 elsewhere | 599.91 | 599.91 | 602.58 | 595.59 | 599.90 |
-| VREF, 1000 mV range (mV) | 990 to 1010 at tt, 970 to 1030 elsewhere | 999.96 | 999.96 | 1004.41 | 992.76 | 999.95 |
-| AVDD current, 600 / 1000 mV (uA) | at most 64 at tt | 52.98 / 52.96 | 52.98 / 52.96 | 49.13 / 49.11 | 57.30 / 57.28 | |
-| AVDD current with EN low (nA) | at most 1000 (project) | | 0.093 | 0.026 | 14.98 | |
-| Sigma of VREF, 600 / 1000 mV, 30 samples (mV) | at most 9 / 15 | 4.75 / 7.68 (`make mismatch`) | 4.82 / 7.77 | not run | not run | |
-| Box TC, worst of 2.4, 3.0 and 3.6 V, 600 / 1000 mV (ppm/C) | at most 80 | 15.08 / 15.18 | 15.03 / 15.13 | 10.59 / 10.52 | 22.64 / 22.77 | 13.96 / 14.06 (3.0 V) |
-| PSRR at 10 kHz, 600 / 1000 mV (dB) | at least 40 | 62.5 / 58.1 | 62.7 / 58.3 | 60.3 / 55.9 | 55.9 / 51.4 | |
-| PSRR at 1 kHz, 600 / 1000 mV (dB, stretch) | at least 55 | 78.2 / 73.7 | 78.3 / 73.8 | 74.0 / 69.6 | 59.7 / 55.3 | |
-| Start-up to 1 %, worst of -40 and 105 C, 600 / 1000 mV (us) | at most 100 | 24.1 / 24.1 | 24.6 / 24.5 | 31.6 / 31.5 | 18.4 / 18.3 | |
-| Range toggle to 0.1 %, up / down (us) | at most 20 | 3.55 / 3.50 | 3.57 / 3.52 | 3.37 / 3.31 | 3.80 / 3.75 | |
-| Phase margin, core loop (deg) | at least 45 | 79.5 | 79.3 | 83.6 | 74.6 | |
-| Phase margin, buffer at 600 / 1000 mV (deg) | at least 45 | 71.9 / 69.7 | 72.0 / 69.9 | 71.6 / 70.9 | 68.5 / 65.8 | |
-| Highest VREF in start-up and after EN rises, 600 / 1000 mV (mV) | at most 630 / 1050 (project) | 599.6 / 999.4 | 599.7 / 999.6 | 603.1 / 1005.2 | 597.5 / 995.9 | |
-| Lowest start-up node (V) | at least -0.3 (project) | -0.008 | -0.008 | -0.011 | -0.005 | |
-| Model against transistors, -40 to 105 C, 600 / 1000 mV (mV) | at most 2 | | | | | 0.036 / 0.061 (tt), 0.040 / 0.067 (slow), 0.030 / 0.050 (fast) |
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| VREF, 600 mV range (mV) | 594 to 606 at tt, 582 to 618 elsewhere | 599.87 | 602.57 | 595.52 |
+| VREF, 1000 mV range (mV) | 990 to 1010 at tt, 970 to 1030 elsewhere | 999.90 | 1004.39 | 992.64 |
+| AVDD current, 600 / 1000 mV (uA) | at most 64 at tt | 39.60 / 38.93 | 36.36 / 35.87 | 44.61 / 42.35 |
+| AVDD current with EN low, 600 / 1000 mV (nA) | at most 1000 (project) | 0.0434 / 0.0434 | 0.00665 / 0.00652 | 9.04 / 9.04 |
+| Sigma of VREF, 600 / 1000 mV, 30 samples (mV) | at most 9 / 15 | 4.41 / 7.21 |  |  |
+| Box TC, worst of 2.4, 3.0 and 3.6 V, 600 / 1000 mV (ppm/C) | at most 80 | 15.40 / 15.50 | 10.35 / 10.28 | 22.96 / 23.09 |
+| PSRR at 10 kHz, 600 / 1000 mV (dB) | at least 40 | 59.8 / 55.5 | 57.4 / 53.1 | 56.4 / 52.1 |
+| PSRR at 1 kHz, 600 / 1000 mV (dB, stretch) | at least 55 | 77.6 / 73.2 | 73.1 / 68.7 | 59.3 / 54.9 |
+| Start-up to 1 %, worst of -40 and 105 C, 600 / 1000 mV (us) | at most 100 | 63.2 / 64.2 | 82.4 / 83.4 | 48.9 / 49.8 |
+| Range toggle to 0.1 %, up / down (us) | at most 20 | 1.82 / 2.29 | 2.14 / 2.61 | 1.37 / 1.97 |
+| Phase margin, core loop (deg) | at least 45 | 81.8 | 86.2 | 76.9 |
+| Gain margin, core loop (dB) | at least 10 (project) | 12.8 | 12.3 | 12.6 |
+| Phase margin, buffer at 600 / 1000 mV (deg) | at least 45 | 79.0 / 77.3 | 73.2 / 72.6 | 78.2 / 76.1 |
+| Highest VREF in start-up, 600 / 1000 mV (mV) | at most 630 / 1050 (project) | 599.6 / 1000.6 | 603.0 / 1005.2 | 597.8 / 1001.3 |
+| Lowest start-up node (V) | at least -0.3 (project) | -0.009 | -0.012 | -0.006 |
+| Line step, 600 / 1000 mV (% of nominal) | at most 3 (project) | 1.66 / 1.52 | 1.64 / 1.48 | 1.78 / 1.64 |
+| Line step settling to 0.1 %, 600 / 1000 mV (us) | at most 10 (project) | 6.8 / 6.8 | 7.4 / 7.4 | 6.2 / 6.2 |
+| Highest VREF on a 1 ms ramp, 600 / 1000 mV (mV) | at most 630 / 1050 (project) | 605.4 / 1001.1 | 620.6 / 1018.9 | 606.6 / 1001.5 |
+| Settling after a 1 ms ramp, 600 / 1000 mV (us) | at most 100 (project) | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
+| Highest VREF after a brown-out, 600 / 1000 mV (mV) | at most 630 / 1050 (project) | 599.9 / 999.9 | 602.6 / 1004.4 | 598.4 / 997.4 |
+| Recovery after a brown-out to 1 %, 600 / 1000 mV (us) | at most 100 (project) | 48.9 / 49.8 | 61.5 / 62.4 | 50.3 / 51.2 |
+| Droop after half the final VREF, 600 / 1000 mV (%) | at most 2 (project) | 0.39 / 0.56 | 0.13 / 0.29 | 0.85 / 0.95 |
+| VA - VB at the kick's release after EN, 600 / 1000 mV (mV) | at least 15 (project) | 20.9 / 20.9 | 23.8 / 23.8 | 16.1 / 16.2 |
+| Model against transistors, -40 to 105 C, 600 / 1000 mV (mV) | at most 2 | 0.021 / 0.036 | 0.023 / 0.038 | 0.017 / 0.028 |
 
-The stretch TC at typical (at most 30 ppm/C) reads 13.78 and 13.87 ppm/C at 3.0 V on the
-extracted core. The sigma figures are 0.80 % and 0.78 % of nominal, and 0.70 % and 0.69 %
-over 300 samples (`make sigma300`). The schematic column comes from runs made before the
-testbenches got their maximum time step and tolerance, and was not run again since. What is still open is listed in
-`signoff/pending`, and doc/long_runs.md holds the long runs (mismatch by device class,
-300 samples, crossings, start-up over 30 samples).
+The stretch row PSRR at 1 kHz is missed at fast in the 1000 mV range (54.9 dB against
+55 dB); stretch rows gate nothing. The stretch TC at typical (at most 30 ppm/C) reads 15.40
+and 15.50 ppm/C, the worst of the three supplies at tt. The sigma figures are 0.73 % and
+0.72 % of nominal. The start-up figures are larger than before the supply-event repairs
+(82.4 us at slow and -40 C, against 31.6 us), because VREF is now held at AVSS until the
+hold timer has run out after the core regulates. Settling after the 1 ms ramp reads 0 us
+at every corner because VREF is already within 1 % of its final level when the ramp
+ends. No schematic-only run and no 300-sample run was made of this version; "Mismatch and
+long runs" holds those of the earlier circuit. What is still open is listed in
+`signoff/pending`.
 
 ## Supply events
 
@@ -99,7 +110,10 @@ edge. A core that has stopped there (less than 20 mV across R0) reads the whole 
 which is why the brown-out and ramp windows are at least 150 us long. The brownout
 testbench also writes SENSE and HOLD for both copies, to show what was re-armed by each
 dip. `python3 doc/plot_supply_events.py` draws the line step and the brown-out from a
-sign-off run's folders into doc/curve_supply_events.png, which is not committed yet.
+sign-off run's folders into doc/curve_supply_events.png, here from the clean-clone run named
+in the results section:
+
+![line step and brown-out](doc/curve_supply_events.png)
 
 ## Supply current
 

@@ -41,52 +41,49 @@ driven from any AVDD-level logic.
 ## Electrical characteristics
 
 Every figure is from transistors in ngspice, with the core simulated from its extracted
-layout and the other blocks from their schematics (they are not drawn). The tables of
-this section and of the supply current were made on the circuit before the supply-event
-repairs and have not been made again; the README's results section gives this version's
-figures from single-bench runs, and the supply current by block. The figures come
-from `signoff run signoff/vildualref.toml` on this version of the circuit, from the folder
-it writes (build/signoff/vildualref/spec), unless the source column names another run.
-The corners are tt (3.0 V, 27 C), slow (ss MOS, wcs passives and HBT, 2.4 V, -40 C) and
-fast (ff MOS, bcs, 3.6 V, 105 C). The worst column gives the corner that is closest to the
-limit.
+layout and the other blocks from their schematics (they are not drawn). The figures come
+from the clean-clone run of `.ci/run` on commit 1172666 (`signoff run
+signoff/vildualref.toml`), from the folder it writes (build/signoff/vildualref/spec),
+unless the source column names another run. The corners are tt (3.0 V, 27 C), slow (ss
+MOS, wcs passives and HBT, 2.4 V, -40 C) and fast (ff MOS, bcs, 3.6 V, 105 C). The worst
+column gives the corner that is closest to the limit.
 
 | Parameter | Conditions | Limit | tt | Worst | Source |
 |---|---|---|---|---|---|
-| VREF, 600 mV range | 3.0 V, 27 C | 594 to 606 mV | 599.91 mV | | extracted core |
-| VREF, 1000 mV range | 3.0 V, 27 C | 990 to 1010 mV | 999.96 mV | | extracted core |
-| VREF, 600 mV range | every corner | 582 to 618 mV | 599.91 mV | 595.59 mV (fast) | extracted core |
-| VREF, 1000 mV range | every corner | 970 to 1030 mV | 999.96 mV | 992.76 mV (fast) | extracted core |
-| Sigma of VREF, 600 / 1000 mV | 3.0 V, 27 C, 30 fixed-seed samples | at most 9 / 15 mV | 4.82 / 7.77 mV | | extracted core |
-| Box-method TC, 600 mV range | -40 to 105 C, at 2.4, 3.0 and 3.6 V | at most 80 ppm/C | 15.03 ppm/C | 22.64 ppm/C (fast, 3.6 V) | extracted core |
-| Box-method TC, 1000 mV range | -40 to 105 C, at 2.4, 3.0 and 3.6 V | at most 80 ppm/C | 15.13 ppm/C | 22.77 ppm/C (fast, 3.6 V) | extracted core |
-| Box-method TC at typical (stretch), 600 / 1000 mV | tt, 3.0 V | at most 30 ppm/C | 13.78 / 13.87 ppm/C | | extracted core |
-| PSRR at 10 kHz, 600 / 1000 mV | 10 pF load | at least 40 dB | 62.7 / 58.3 dB | 55.9 / 51.4 dB (fast) | extracted core |
-| PSRR at 1 kHz (stretch), 600 / 1000 mV | 10 pF load | at least 55 dB | 78.3 / 73.8 dB | 59.7 / 55.3 dB (fast) | extracted core |
-| Start-up to 1 % of final, 600 mV range | AVDD 0 to 2.4 V in 10 us, -40 and 105 C | at most 100 us after the ramp | 24.59 us | 31.56 us (slow, 105 C) | extracted core |
-| Start-up to 1 % of final, 1000 mV range | as above | at most 100 us | 24.55 us | 31.52 us (slow, 105 C) | extracted core |
-| Range toggle to 0.1 %, 600 to 1000 mV | 10 pF load | at most 20 us | 3.57 us | 3.80 us (fast) | extracted core |
-| Range toggle to 0.1 %, 1000 to 600 mV | 10 pF load | at most 20 us | 3.52 us | 3.75 us (fast) | extracted core |
-| Phase margin, core loop | | at least 45 deg | 79.3 deg | 74.6 deg (fast) | extracted core |
-| Phase margin, buffer, 600 / 1000 mV | 10 pF load | at least 45 deg | 72.0 / 69.9 deg | 68.5 / 65.8 deg (fast) | extracted core |
-| AVDD current, 600 / 1000 mV | 3.0 V, 27 C | at most 64 uA | 52.98 / 52.96 uA | | extracted core |
-| Model against transistors, 600 mV range | -40 to 105 C, every corner | at most 2 mV | 0.036 mV | 0.040 mV (slow) | model and extracted core |
-| Model against transistors, 1000 mV range | -40 to 105 C, every corner | at most 2 mV | 0.061 mV | 0.067 mV (slow) | model and extracted core |
+| VREF, 600 mV range | 3.0 V, 27 C | 594 to 606 mV | 599.87 mV |  | extracted core |
+| VREF, 1000 mV range | 3.0 V, 27 C | 990 to 1010 mV | 999.90 mV |  | extracted core |
+| VREF, 600 mV range | every corner | 582 to 618 mV | 599.87 mV | 595.52 mV (fast) | extracted core |
+| VREF, 1000 mV range | every corner | 970 to 1030 mV | 999.90 mV | 992.64 mV (fast) | extracted core |
+| Sigma of VREF, 600 / 1000 mV | 3.0 V, 27 C, 30 fixed-seed samples | at most 9 / 15 mV | 4.41 / 7.21 mV |  | extracted core |
+| Box-method TC, 600 mV range | -40 to 105 C, at 2.4, 3.0 and 3.6 V | at most 80 ppm/C | 15.40 ppm/C | 22.96 ppm/C (fast, 3.6 V) | extracted core |
+| Box-method TC, 1000 mV range | -40 to 105 C, at 2.4, 3.0 and 3.6 V | at most 80 ppm/C | 15.50 ppm/C | 23.09 ppm/C (fast, 3.6 V) | extracted core |
+| PSRR at 10 kHz, 600 / 1000 mV | 10 pF load | at least 40 dB | 59.8 / 55.5 dB | 56.4 / 52.1 dB (fast) | extracted core |
+| PSRR at 1 kHz (stretch), 600 / 1000 mV | 10 pF load | at least 55 dB | 77.6 / 73.2 dB | 59.3 / 54.9 dB (fast) | extracted core |
+| Start-up to 1 % of final, 600 mV range | AVDD 0 to 2.4 V in 10 us, -40 and 105 C | at most 100 us after the ramp | 63.15 us | 82.43 us (slow, -40 C) | extracted core |
+| Start-up to 1 % of final, 1000 mV range | as above | at most 100 us | 64.15 us | 83.37 us (slow, -40 C) | extracted core |
+| Range toggle to 0.1 %, 600 to 1000 mV | 10 pF load | at most 20 us | 1.82 us | 2.14 us (slow) | extracted core |
+| Range toggle to 0.1 %, 1000 to 600 mV | 10 pF load | at most 20 us | 2.29 us | 2.61 us (slow) | extracted core |
+| Phase margin, core loop |  | at least 45 deg | 81.8 deg | 76.9 deg (fast) | extracted core |
+| Phase margin, buffer, 600 / 1000 mV | 10 pF load | at least 45 deg | 79.0 / 77.3 deg | 73.2 / 72.6 deg (slow) | extracted core |
+| AVDD current, 600 / 1000 mV | 3.0 V, 27 C | at most 64 uA | 39.60 / 38.93 uA |  | extracted core |
+| Model against transistors, 600 mV range | -40 to 105 C, every corner | at most 2 mV | 0.021 mV | 0.023 mV (slow) | model and extracted core |
+| Model against transistors, 1000 mV range | -40 to 105 C, every corner | at most 2 mV | 0.036 mV | 0.038 mV (slow) | model and extracted core |
 
 The tt column of the TC rows is the worst of the three supplies at tt. The start-up
 testbench ramps AVDD to 2.4 V at every corner. The project also holds figures of its own
 that the specification does not list (the design review's cases). Among them, VREF never
-rises above 603.1 mV or 1005.2 mV, neither during the AVDD ramp nor after EN rises, at any
+rises above 603.0 mV or 1005.2 mV, neither during the AVDD ramp nor after EN rises, at any
 corner and at both temperature ends (slow, 105 C, is the highest), and no start-up node
-falls below -0.011 V.
+falls below -0.012 V. The figures of the supply events (line step, 1 ms ramp, brown-out,
+droop and the kick's release) are in the README's results table, from the same run.
 
 ## Supply current
 
 | Mode | tt, 3.0 V, 27 C | slow, 2.4 V, -40 C | fast, 3.6 V, 105 C |
 |---|---|---|---|
-| Enabled, 600 mV range | 52.98 uA | 49.13 uA | 57.30 uA |
-| Enabled, 1000 mV range | 52.96 uA | 49.11 uA | 57.28 uA |
-| Disabled (EN low), per IP | 0.093 nA | 0.026 nA | 14.98 nA |
+| Enabled, 600 mV range | 39.60 uA | 36.36 uA | 44.61 uA |
+| Enabled, 1000 mV range | 38.93 uA | 35.87 uA | 42.35 uA |
+| Disabled (EN low), per IP | 0.043 nA | 0.0067 nA | 9.04 nA |
 
 The enabled currents are from the vref testbench and the disabled ones from the enable
 testbench, both in the sign-off run. The disabled current is leakage and is held to at most
@@ -99,8 +96,8 @@ seed, on the extracted core at tt.
 
 | Run | Samples | Sigma, 600 mV | Sigma, 1000 mV | Range of samples, 600 mV | Range of samples, 1000 mV |
 |---|---|---|---|---|---|
-| sign-off (`signoff run`) | 30 (seeds 1 to 30) | 4.82 mV (0.80 %) | 7.77 mV (0.78 %) | | |
-| `make sigma300` | 300 (seeds 1 to 300) | 4.20 mV (0.70 %) | 6.90 mV (0.69 %) | 587.9 to 612.5 mV | 980.8 to 1020.2 mV |
+| sign-off (`signoff run`) | 30 (seeds 1 to 30) | 4.41 mV (0.73 %) | 7.21 mV (0.72 %) | | |
+| `make sigma300`, on the circuit before the supply-event repairs | 300 (seeds 1 to 300) | 4.20 mV (0.70 %) | 6.90 mV (0.69 %) | 587.9 to 612.5 mV | 980.8 to 1020.2 mV |
 
 The limit is 1.5 % of nominal (9 mV and 15 mV). doc/long_runs.md splits the spread by device
 class.
@@ -114,20 +111,22 @@ and the buffer's offsets, the start-up replica's base current, the OUT leg's out
 conductance and a supply term. The model testbench (benches/model.py) fits these parameters
 at each corner from block simulations alone (one Q1 group in an ideal PTAT loop, the rppd
 ratios, the core in its own loop with IOUT held, the buffer) and then compares the model with
-the whole circuit over -40 to 105 C. The largest difference is 0.067 mV (table above).
+the whole circuit over -40 to 105 C. The largest difference is 0.038 mV (table above).
 
 ## Line regulation
 
 The line regulation comes from the model fitted at tt. `make grid` runs it over AVDD from
 2.4 V to 3.6 V in 0.1 V steps at -40 C to 105 C, both ranges, and checks it against the
-transistors (extracted core) at three points of that grid.
+transistors (extracted core) at three points of that grid. The figures below are from
+`python3 benches/model_grid.py` on the model bench's tt folder of the clean-clone sign-off
+run named above.
 
 | Figure | 600 mV range | 1000 mV range |
 |---|---|---|
-| (VREF at 3.6 V - VREF at 2.4 V) / 1.2 V, 27 C | 0.032 mV/V (0.0053 %/V) | 0.053 mV/V (0.0053 %/V) |
-| The same, over -40 C to 105 C | -0.025 to 0.045 mV/V | -0.042 to 0.075 mV/V |
-| Largest change of VREF over 2.4 V to 3.6 V, 27 C | 0.10 mV | 0.17 mV |
-| Largest change of VREF over 2.4 V to 3.6 V, any temperature | 0.16 mV (105 C) | 0.26 mV (105 C) |
+| (VREF at 3.6 V - VREF at 2.4 V) / 1.2 V, 27 C | 0.0036 mV/V (0.0006 %/V) | 0.0060 mV/V (0.0006 %/V) |
+| The same, over -40 C to 105 C | -0.067 to 0.029 mV/V | -0.112 to 0.048 mV/V |
+| Largest change of VREF over 2.4 V to 3.6 V, 27 C | 0.09 mV | 0.15 mV |
+| Largest change of VREF over 2.4 V to 3.6 V, any temperature | 0.19 mV (105 C) | 0.32 mV (105 C) |
 | Model against transistors at 2.4 V and -40 C, 3.0 V and 27 C, 3.6 V and 105 C | -4, -3 and -21 uV | -7, -5 and -36 uV |
 
 VREF is highest near 3.0 V, so the end-to-end slope understates the change over the supply
@@ -160,6 +159,11 @@ and rises once the hold timer has run out:
 
 ![start-up](curve_startup.png)
 
+Line step at tt and the three brown-out dips at the slow corner (linestep and brownout
+testbenches, extracted core), drawn by doc/plot_supply_events.py:
+
+![supply events](curve_supply_events.png)
+
 Range toggle at tt (toggle testbench, extracted core):
 
 ![range toggle](curve_toggle.png)
@@ -181,18 +185,13 @@ The curves are drawn by doc/plot_curves.py from the folders of the sign-off run 
 - No block outside the core is drawn, so the area of the IP is an estimate, and the
   wiring between blocks is an estimated capacitance.
 - Noise was not simulated.
-- The crossings of process, supply and temperature (doc/long_runs.md) ran on the schematic,
+- The crossings of process, supply and temperature ("Mismatch and long runs") ran on the schematic,
   not on the extracted core.
 - Start-up over 30 mismatch samples (`make startup30`) ran on the schematic.
 - Mismatch was run at tt only.
 - The AVDD current was simulated in each range and with EN low, not during a range toggle.
-- The tc testbench's DC sweep does not converge at every supply since the start-up gained
-  its latch and timer (doc/failures.md), so the TC rows at tt 3.6 V, slow 3.0 and 3.6 V and
-  fast 3.0 and 3.6 V, and the model rows, which use that sweep, are open in
-  signoff/pending. The TC figures above come from the supplies where it converges.
-- The line regulation table and the model's figures come from the model fitted on the
-  previous circuit and were not run again (`make grid` needs a model card from a run whose
-  tc sweep converges).
-- Two findings of the last review stay open (doc/design_review.rst): a dip to 1.7 V for
+- The crossings, `make startup30` and `make sigma300` were last run on the circuit before
+  the supply-event repairs, and were not run again.
+- Two findings of the last review stay open (Design review, rows S11 and S12): a dip to 1.7 V for
   20 us at fast lifts VREF to 1054.6 mV on recovery (S11, scratch deck, no row), and the
   line-step settling at the ss, 2.4 V, 105 C crossing is 9.75 us against 10 us (S12).
