@@ -25,7 +25,7 @@ save v(VREF) v(xdut.xloops.xcore.VB) v(xdut.xloops.xcore.VQ2)
 
 * results gather in the const plot, which every run's plot can reach
 setplot const
-let tc_temp = vector(30) * 5 - 40
+let tc_temp = vector(30)
 let tc_vref_600 = vector(30)
 let tc_ptat_600 = vector(30)
 let tc_drift_600 = vector(30)
@@ -48,6 +48,8 @@ foreach temperature -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 5
   meas tran early_1000 avg v(VREF) from=220u to=230u
   meas tran vb_1000 find v(xdut.xloops.xcore.VB) at=250u
   meas tran vq2_1000 find v(xdut.xloops.xcore.VQ2) at=250u
+  * the table's scale is the temperature each run was made at
+  let const.tc_temp[const.tc_index] = $temperature
   let const.tc_vref_600[const.tc_index] = vref_600
   let const.tc_ptat_600[const.tc_index] = vb_600 - vq2_600
   let const.tc_drift_600[const.tc_index] = vref_600 - early_600
