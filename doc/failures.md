@@ -334,3 +334,13 @@ preprocessed module under one fixed name in the temp folder and removes it after
 and signoff builds the faults side by side, so one drawing removed the file that another
 was loading. layout/vildualref_core.py now gives each drawing a temp folder of its own
 before it loads the library, and removes it at exit.
+
+## Block decks left on the old port lists
+
+The clean-clone run before this issue's last one failed its model rows because the buffer
+block deck still instantiated the buffer without its HOLD port ("Too few parameters for
+subcircuit type vildualref_buffer"), and benches/core.sp, the core configuration's deck,
+still gave the start-up its old six ports. That configuration never ran in CI while the
+first one failed, so it went unseen. Both decks now have the ports of today's cells; a
+script run once over every deck and cell (not kept) found no other instance whose port
+count differs from its subcircuit's.
