@@ -1,22 +1,8 @@
 # Draws vildualref_core with the kit's PCells, run as $PYTHON_EXE layout/vildualref_core.py [out.gds]
-import atexit
-import os
-import shutil
 import sys
-import tempfile
 from collections import defaultdict
 
-import klayout.db as db
-
-KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
-sys.path[:0] = [KIT + "/libs.tech/klayout/python", KIT + "/libs.tech/klayout/python/pycell4klayout-api/source/python"]
-
-# The kit's PCell library writes its preprocessed modules under one fixed name in the temp
-# folder and removes them; two drawings at once (signoff builds its faults side by side)
-# removed each other's file. Each drawing gets a temp folder of its own.
-tempfile.tempdir = tempfile.mkdtemp(prefix="vildualref_layout_")
-atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+from primitives import Drawing
 
 # npn array, 3 x 3 groups of 4 x 4 inside a ring of dummies
 NPN_X, NPN_Y = 4.0, 4.0
@@ -50,57 +36,10 @@ LEG_UNITS = "ABOOABOBBAAOAOB"
 PAIR_UNITS = "ABBABAAB"
 SWAP = {"A": "B", "B": "A", "R": "R"}
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0),
-}
-LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
-CUTS = {"Cont": (0.16, 0.36), "Via1": (0.19, 0.48), "Via2": (0.19, 0.48), "Via3": (0.19, 0.48)}
-VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3"}
-ABOVE = {"Metal1": "Metal2", "Metal2": "Metal3", "Metal3": "Metal4"}
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("vildualref_core")
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+drawing = Drawing("vildualref_core")
+rect, cuts, via, label, place, pcell, tap = (drawing.rect, drawing.cuts, drawing.via, drawing.label, drawing.place,
+                                            drawing.pcell, drawing.tap)
 trunk_spans = defaultdict(list)
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def cuts(name, x1, y1, x2, y2):
-    """An array of cuts centred in the box."""
-    size, pitch = CUTS[name]
-    nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
-    ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-    left = round(((x1 + x2) - (nx - 1) * pitch - size) / 2, 3)
-    bottom = round(((y1 + y2) - (ny - 1) * pitch - size) / 2, 3)
-    for i in range(nx):
-        for j in range(ny):
-            x, y = left + i * pitch, bottom + j * pitch
-            rect(name, x, y, x + size, y + size)
-
-
-def via(lower, x1, y1, x2, y2):
-    """Cuts from one metal to the next over the box, both metals covering it."""
-    rect(lower, x1, y1, x2, y2)
-    rect(ABOVE[lower], x1, y1, x2, y2)
-    cuts(VIAS[lower], x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06)
-
-
-def label(metal, text, x, y):
-    top.shapes(layout.layer(*LABELS[metal])).insert(db.DText(text, db.DTrans(x, y)))
-
-
-def place(cell, x, y):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-
-
-def pcell(name, **params):
-    return layout.create_cell(name, "SG13_dev", {key: value if isinstance(value, int) else str(value) for key, value in params.items()})
 
 
 def trunk_x(net):
@@ -129,10 +68,7 @@ def tap(kind, x, y, length, height):
 # npn13G2 array
 
 def npn_array():
-    kit = db.Layout()
-    kit.read(KIT + "/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
-    npn = layout.create_cell("npn13G2")
-    npn.copy_tree(kit.cell("npn13G2"))
+    npn = drawing.kit_cell("npn13G2")
 
     def centre(row, column):
         return NPN_X + column * NPN_PITCH_X, NPN_Y + row * NPN_PITCH_Y
@@ -348,12 +284,10 @@ def pmos_row(x0, y0, length, units, drains, gates, top_gate, tie, buses):
     Every bus runs the full row. A bus at negative heights lies under the row, off
     the gates, and the strips of its net run down to it on Metal1; the lower well
     tie then sits under the lowest bus."""
-    pitch = length + 0.38
     fingers = 2 * len(units) + 2
-    place(pcell("pmosHV", w=f"{20 * fingers}u", l=f"{length:g}u", ng=fingers), x0, y0)
-    right = x0 + pitch * fingers + 0.3
+    device = drawing.mos("pmosHV", x0, y0, 20, length, fingers)
+    right = device.right
     bottom_tie = min([-3.2] + [low - 1.5 for low, high in buses.values() if high <= 0])
-    rect("ThickGateOx", x0 - 0.62, y0 - 1.4, right + 0.62, y0 + 21.4)
     rect("NWell", x0 - 2.0, y0 + bottom_tie - 1.5, right + 2.0, y0 + 24.7)
     strips = [tie] + [tie if k % 2 else drains[units[k // 2 - 1]] for k in range(1, fingers)] + [tie]
     finger_gates = [tie] + [gates[units[(j - 1) // 2]] for j in range(1, fingers - 1)] + [tie]
@@ -361,40 +295,31 @@ def pmos_row(x0, y0, length, units, drains, gates, top_gate, tie, buses):
 
     # sources and drains, the two end strips running from tie to tie
     for k, net in enumerate(strips):
-        x = x0 + pitch * k
+        x = device.strip(k)
         low, high = buses[net]
-        rect("Metal1", x + 0.02, y0 + min(low, 0), x + 0.28, y0 + 20)
+        drawing.strips(device, [k], y0 + min(low, 0))
         cuts("Via1", x + 0.02, y0 + low + 0.06, x + 0.28, y0 + high - 0.06)
         if k in (0, fingers):
-            rect("Metal1", x + 0.02, y0 + bottom_tie + 0.5, x + 0.28, y0 + 22.7)
+            drawing.strips(device, [k], y0 + bottom_tie + 0.5, y0 + 22.7)
     for net, (low, high) in buses.items():
         rect("Metal2", x0 - 0.5, y0 + low, right + 0.5, y0 + high)
         wires.append((net, x0 - 0.5, right + 0.5, y0 + low, y0 + high))
 
-    # gate heads, one strap on top and one below
-    for j, net in enumerate(finger_gates):
-        x = x0 + 0.34 + pitch * j
-        if net == top_gate:
-            rect("GatPoly", x, y0 + 20.18, x + length, y0 + 21.1)
-            cuts("Cont", x + 0.2, y0 + 20.58, x + length - 0.2, y0 + 20.95)
-        else:
-            rect("GatPoly", x, y0 - 1.1, x + length, y0 - 0.18)
-            cuts("Cont", x + 0.2, y0 - 0.95, x + length - 0.2, y0 - 0.58)
-    # straps 0.05 um beyond the end contacts; one goes up to Metal2 only to reach its trunk
+    # gate heads and straps, one net on top and one below; one strap goes up to
+    # Metal2 only to reach its trunk
+    for end in (0, fingers - 1):
+        drawing.gate_strap(device, [end], -1)
     for net in dict.fromkeys(finger_gates[1:-1]):
         used = [j for j, one in enumerate(finger_gates) if one == net]
-        x1, x2 = x0 + 0.49 + pitch * used[0], x0 + 0.19 + pitch * used[-1] + length
-        y1, y2 = (y0 + 20.45, y0 + 20.95) if net == top_gate else (y0 - 0.95, y0 - 0.45)
+        box = drawing.gate_strap(device, used, 1 if net == top_gate else -1)
         if net in TRUNKS:
-            via("Metal1", x1, y1, x2, y2)
-        else:
-            rect("Metal1", x1, y1, x2, y2)
-        wires.append((net, x1, x2, y1, y2))
+            via("Metal1", *box)
+        wires.append((net, box[0], box[2], box[1], box[3]))
 
     # end dummies tied off
     for end in (0, fingers - 1):
-        x = x0 + pitch * end
-        rect("Metal1", x + 0.02, y0 - 0.95, x + pitch + 0.28, y0)
+        x = device.strip(end)
+        rect("Metal1", x + 0.02, y0 - 0.95, x + device.pitch + 0.28, y0)
 
     # well ties along both sides
     for y in (y0 + bottom_tie, y0 + 22.2):
@@ -450,5 +375,4 @@ for net, spans in trunk_spans.items():
     label("Metal3", net, x, (low + high) / 2)
 
 out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/vildualref_core.gds"
-os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-layout.write(out)
+drawing.write(out)
