@@ -33,7 +33,11 @@ xdriver VREF stage1 AVSS AVSS sg13_hv_nmos w=37.8u l=6u ng=14 as=12.852p ad=12.8
 * VREF slews up after the start-up hold, and VREF overshoots when it arrives:
 * 663 mV at ff, 3.6 V and -40 C with 2.2 uA of tail, 7.1 uA of source and 2.5 pF.
 * The MIM bottom plate goes on VREF, so its substrate parasitic sits on the driven node.
-xzero stage1 miller AVSS rppd w=0.5u l=137u $ 69 kOhm, zero near 0.6 MHz, which damps the end of the slew after the hold
+* Rz is drawn as four straight 34.25 um segments in series, 137 um in all.
+xzero_1 stage1 zero_1 AVSS rppd w=0.5u l=34.25u $ 69 kOhm, zero near 0.6 MHz, which damps the end of the slew after the hold
+xzero_2 zero_1 zero_2 AVSS rppd w=0.5u l=34.25u
+xzero_3 zero_2 zero_3 AVSS rppd w=0.5u l=34.25u
+xzero_4 zero_3 miller AVSS rppd w=0.5u l=34.25u
 xmiller miller VREF cap_cmim w=51.5u l=51.5u $ 4 pF, GBW 0.7 MHz, 1.5 times the slew bound
 
 * Miller capacitor precharge
