@@ -12,7 +12,7 @@ MIM_X, MIM_Y, MIM_SIDE = 1.0, 9.0, 51.5
 TRUNK_WIDTH = 0.6
 TRUNKS = {"AVSS": 54.6, "VREF": 55.8, "tail": 57.0, "mirror": 58.2, "stage1": 59.4,
           # beside the switches, right of the input pair
-          "VREF_R": 111.4, "precharge": 112.6, "PBIAS": 113.8, "ENB": 124.0}
+          "VREF_RIGHT": 111.4, "precharge": 112.6, "PBIAS": 113.8, "ENB": 124.0}
 
 # device column, bottom to top: NMOS band, input pair, PBIAS row, Rz
 COLUMN_X = 62.5
@@ -82,9 +82,9 @@ def dummy(device, finger):
     rect("Metal1", x + 0.02, device.y - 0.95, x + device.pitch + 0.28, device.y)
 
 
-def strap_via(box, upper="Metal2"):
+def strap_via(box):
     """Via1 on a gate strap, and the Metal2 pad over it."""
-    via("Metal1", *box, upper=upper)
+    via("Metal1", *box)
 
 
 # driver: 14 fingers, a dummy at each end
@@ -240,8 +240,8 @@ def switches():
     bus(short_off, "mirror", PAIR_Y + 10.2, PAIR_Y + 11.0, x1=short_off.x, x2=short_off.right)
     bus(precharge, "precharge", 22.2, 22.8, x2=TRUNKS["precharge"] + 0.3)
     on_trunk("precharge", 22.2, 22.8)
-    bus(hold_off, "VREF", 21.0, 21.6, x2=TRUNKS["VREF_R"] + 0.3)
-    on_trunk("VREF_R", 21.0, 21.6)
+    bus(hold_off, "VREF", 21.0, 21.6, x2=TRUNKS["VREF_RIGHT"] + 0.3)
+    on_trunk("VREF_RIGHT", 21.0, 21.6)
 
 
 # bias copy and PBIAS pull-up, in a tongue of the PBIAS row's well
@@ -296,7 +296,7 @@ def pbias_row():
     on_trunk("tail", y0 - 1.7, y0 - 1.2)
     bus(device, "VREF", y0 - 2.5, y0 - 2.0, x1=TRUNKS["VREF"] - 0.3)
     on_trunk("VREF", y0 - 2.5, y0 - 2.0)
-    on_trunk("VREF_R", y0 - 2.5, y0 - 2.0)
+    on_trunk("VREF_RIGHT", y0 - 2.5, y0 - 2.0)
     bus(device, "precharge", y0 - 3.3, y0 - 2.8)
     on_trunk("precharge", y0 - 3.3, y0 - 2.8)
 
