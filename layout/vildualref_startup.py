@@ -15,7 +15,9 @@ NMOS_TOP = 5.0
 TRACK_Y = 6.8
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
-TRACKS = ["STAGE1", "ENB", "WMID", "WSW", "AVSS", "HOLD", "UNREG", "TMR", "KOFF", "GATE", "SENSE", "WEAK", "EN",
+# SENSE lies between two quiet tracks, away from GATE and WEAK, because every fF on
+# it delays the kick's release (about 0.04 mV of VA - VB a fF at ff and -40 C)
+TRACKS = ["STAGE1", "ENB", "WSW", "AVSS", "SENSE", "WMID", "HOLD", "UNREG", "TMR", "KOFF", "GATE", "WEAK", "EN",
           "AVDDW"]
 NTAP_LOW = 15.6
 PMOS_Y = 18.5
@@ -78,19 +80,20 @@ NMOS = [
     ("xmll", 0.5, 40, "KOFF", "WMID", "AVSS", 0.5),
     ("xmtl", 0.5, 40, "TMR", "WMID", "AVSS", 0.8),
     ("xmun", 2, 30, "UNREG", "STAGE1", "AVSS", 0.5),
-    ("xmtk", 1, 20, "TMR", "SENSE", "AVSS", 0.5),
-    ("xmk", 1, 10, "GATE", "SENSE", "AVSS", 0.5),
     ("xmw3", 1, 4, "WMID", "WMID", "AVSS", 0.5),
     ("xmw2", 1, 4, "WEAK", "WEAK", "WMID", 0.5),
     ("xmwe", 0.5, 0.6, "WSW", "EN", "AVSS", 0.5),
-    ("xmln", 1, 1, "KOFF", "SENSE", "AVSS", 0.5),
-    ("xml", 1, 1, "SENSE", "KOFF", "AVSS", 0.5),
-    ("xmds", 1, 0.6, "SENSE", "ENB", "AVSS", 0.5),
     ("xmkd", 1, 0.6, "KOFF", "ENB", "AVSS", 0.5),
     ("xmud", 1, 0.6, "UNREG", "ENB", "AVSS", 0.5),
     ("xmtu", 1, 1, "TMR", "UNREG", "AVSS", 0.5),
     ("xmte", 1, 0.6, "TMR", "ENB", "AVSS", 0.5),
     ("xmhn", 2, 1, "HOLD", "TMR", "AVSS", 0.5),
+    # the SENSE devices together at the right end, under xmw4
+    ("xmtk", 1, 20, "TMR", "SENSE", "AVSS", 0.5),
+    ("xmk", 1, 10, "GATE", "SENSE", "AVSS", 0.5),
+    ("xmln", 1, 1, "KOFF", "SENSE", "AVSS", 0.5),
+    ("xml", 1, 1, "SENSE", "KOFF", "AVSS", 0.5),
+    ("xmds", 1, 0.6, "SENSE", "ENB", "AVSS", 0.5),
     # drawn with its source on the right, next to the npns
     ("xmc", 1, 1, "SENSE", "WEAK", "QC", 0.5),
 ]
@@ -160,27 +163,29 @@ def npn_pair(left, qc_start):
     return ring_x[0], ring_x[-1] + 0.25
 
 
-# PMOS row, bottoms aligned; the matched group xmwd, xmw4, xmw5 between dummies
+# PMOS row, bottoms aligned and its right end over the NMOS row's, so the SENSE
+# devices of both rows sit together; the matched group xmwd, xmw4, xmw5 between dummies
 # (name, w, l, source, gate, drain)
 
 PMOS = [
-    ("dummy", 2, 8, "AVDD", "AVDD", "AVDD"),
-    ("xmwd", 2, 8, "AVDD", "AVDDW", "AVDDW"),
-    ("xmw4", 2, 16, "AVDD", "AVDDW", "SENSE"),
-    ("xmw5", 2, 8, "AVDD", "AVDDW", "WEAK"),
-    ("dummy", 2, 8, "AVDD", "AVDD", "AVDD"),
     ("xmwu", 1, 0.5, "AVDD", "EN", "AVDDW"),
-    ("xmlc", 1, 8, "AVDD", "GATE", "LATCHS"),
-    ("xmlp", 1, 1, "LATCHS", "SENSE", "KOFF"),
     ("xmup", 2, 6, "AVDD", "GATE", "UNREG"),
     ("xmt", 1, 12, "AVDD", "GATE", "TMR"),
     ("xmhp", 1, 10, "AVDD", "TMR", "HOLD"),
+    ("xmlc", 1, 8, "AVDD", "GATE", "LATCHS"),
+    ("xmlp", 1, 1, "LATCHS", "SENSE", "KOFF"),
+    ("dummy", 2, 8, "AVDD", "AVDD", "AVDD"),
+    ("xmwd", 2, 8, "AVDD", "AVDDW", "AVDDW"),
+    ("xmw4", 2, 22, "AVDD", "AVDDW", "SENSE"),
+    ("xmw5", 2, 8, "AVDD", "AVDDW", "WEAK"),
+    ("dummy", 2, 8, "AVDD", "AVDD", "AVDD"),
 ]
 PMOS_GAP = 1.0
 
 
-def pmos_row():
-    x, devices, latchs = LEFT, {}, []
+def pmos_row(right_end):
+    x = right_end - sum(length + 0.68 for _, _, length, _, _, _ in PMOS) - PMOS_GAP * (len(PMOS) - 1)
+    left, devices, latchs = x, {}, []
     group = []
     for name, width, length, source, gate, drain in PMOS:
         device = drawing.mos("pmosHV", x, PMOS_Y, width, length, 1)
@@ -219,7 +224,7 @@ def pmos_row():
     drop("AVDDW", group[1].gate(0) + group[1].length / 2, PMOS_Y - 0.7)
 
     right = x - PMOS_GAP
-    rect("ThickGateOx", LEFT - 0.62, PMOS_Y - 1.4, right + 0.62, PMOS_Y + 2 + 1.4)
+    rect("ThickGateOx", left - 0.62, PMOS_Y - 1.4, right + 0.62, PMOS_Y + 2 + 1.4)
     return right
 
 
@@ -274,7 +279,7 @@ def mims():
 
 nmos_right, qc_start = nmos_row()
 npn_left, npn_right = npn_pair(nmos_right + 1.5, qc_start)
-pmos_right = pmos_row()
+pmos_right = pmos_row(nmos_right)
 weak_right = weak_device()
 mims()
 
