@@ -1,7 +1,8 @@
 # vildualref: simulation and sign-off entry points
 CONFIG := signoff/vildualref.toml
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GDS := build/gds/vildualref_core.gds
+CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
+BLOCKS := $(patsubst layout/%.py,%,$(wildcard layout/vildualref_*.py))
+GDS := $(BLOCKS:%=build/gds/%.gds)
 PYTHON_EXE ?= python3
 BENCH ?= vref
 CORNER ?= tt
@@ -16,17 +17,17 @@ typical: $(GDS)
 sim: $(GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-# core layout, drawn with the kit's PCells; `make layout` always redraws it,
-# because the planted layout faults patch the script in place
+# every drawn block, with the kit's PCells; `make layout` always redraws them,
+# because the planted layout faults patch the scripts in place
 layout:
-	$(PYTHON_EXE) layout/vildualref_core.py $(GDS)
+	@for block in $(BLOCKS); do $(PYTHON_EXE) layout/$$block.py build/gds/$$block.gds || exit 1; done
 
-$(GDS): layout/vildualref_core.py
-	$(PYTHON_EXE) layout/vildualref_core.py $@
+build/gds/%.gds: layout/%.py layout/primitives.py
+	$(PYTHON_EXE) $< $@
 
-# latch-up tie distance and wide-metal spacing, measured on the drawn core
+# latch-up tie distance and wide-metal spacing, measured on every drawn block
 rules: $(GDS)
-	$(PYTHON_EXE) -m measure.rules $(GDS) --top vildualref_core
+	@for block in $(BLOCKS); do $(PYTHON_EXE) -m measure.rules build/gds/$$block.gds --top $$block || exit 1; done
 
 # Verilog-A model, compiled by OpenVAF for ngspice
 model: build/model/vildualref.osdi

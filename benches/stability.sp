@@ -33,6 +33,20 @@ iloop_buffer_1000 0 buffer_1000_x dc 0 ac 0
 .nodeset v(xrange1000.VA)=0.6 v(xrange1000.xcore.VB)=0.6 v(xrange1000.xcore.VQ2)=0.55 v(xrange1000.GATE)={vdd-0.75}
 + v(xrange1000.TAIL)=1.35 v(xrange1000.STAGE1)=0.8 v(xrange1000.xcore.LOADG)=0.8
 
+* Replicas of the two tails, for their VDSAT. An extracted block's devices are split
+* into fingers and renumbered, so the tails themselves can't be probed. Each replica
+* has its tail's size, and ideal sources copy the tail's gate and drain voltages onto
+* it, so it loads no node of the circuit.
+xamp_tail_replica amp_tail_d amp_tail_g AVDD AVDD sg13_hv_pmos w=100u l=4u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+eamp_tail_g amp_tail_g 0 xrange600.GATE 0 1
+eamp_tail_d amp_tail_d 0 xrange600.TAIL 0 1
+xbuffer_tail_600_replica buffer_tail_600_d buffer_tail_600_g AVDD AVDD sg13_hv_pmos w=15u l=2u ng=3 as=5.1p ad=5.1p ps=32.04u pd=32.04u
+ebuffer_tail_600_g buffer_tail_600_g 0 xrange600.xbuf.PBIAS 0 1
+ebuffer_tail_600_d buffer_tail_600_d 0 xrange600.xbuf.tail 0 1
+xbuffer_tail_1000_replica buffer_tail_1000_d buffer_tail_1000_g AVDD AVDD sg13_hv_pmos w=15u l=2u ng=3 as=5.1p ad=5.1p ps=32.04u pd=32.04u
+ebuffer_tail_1000_g buffer_tail_1000_g 0 xrange1000.xbuf.PBIAS 0 1
+ebuffer_tail_1000_d buffer_tail_1000_d 0 xrange1000.xbuf.tail 0 1
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -40,9 +54,9 @@ set wr_vecnames
 op
 
 * tail headroom of both amplifiers, VSD - VDSAT
-let amp_tail_margin_v = abs(@n.xrange600.xamp.xmt.nsg13_hv_pmos[vds]) - abs(@n.xrange600.xamp.xmt.nsg13_hv_pmos[vdss])
-let buffer_tail_600_margin_v = abs(@n.xrange600.xbuf.xtail.nsg13_hv_pmos[vds]) - abs(@n.xrange600.xbuf.xtail.nsg13_hv_pmos[vdss])
-let buffer_tail_1000_margin_v = abs(@n.xrange1000.xbuf.xtail.nsg13_hv_pmos[vds]) - abs(@n.xrange1000.xbuf.xtail.nsg13_hv_pmos[vdss])
+let amp_tail_margin_v = abs(@n.xamp_tail_replica.nsg13_hv_pmos[vds]) - abs(@n.xamp_tail_replica.nsg13_hv_pmos[vdss])
+let buffer_tail_600_margin_v = abs(@n.xbuffer_tail_600_replica.nsg13_hv_pmos[vds]) - abs(@n.xbuffer_tail_600_replica.nsg13_hv_pmos[vdss])
+let buffer_tail_1000_margin_v = abs(@n.xbuffer_tail_1000_replica.nsg13_hv_pmos[vds]) - abs(@n.xbuffer_tail_1000_replica.nsg13_hv_pmos[vdss])
 print amp_tail_margin_v buffer_tail_600_margin_v buffer_tail_1000_margin_v
 
 * the point each loop is linearised around
