@@ -1,6 +1,7 @@
 # vildualref: simulation and sign-off entry points
 CONFIG := signoff/vildualref.toml
 CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
+BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 BLOCKS := $(patsubst layout/%.py,%,$(wildcard layout/vildualref_*.py))
 GDS := $(BLOCKS:%=build/gds/%.gds)
 PYTHON_EXE ?= python3
@@ -41,8 +42,18 @@ test: pytest layout rules model signoff
 pytest:
 	python3 -m pytest -q tests
 
+# The drawn blocks' own configurations run one after another beside the main one, on two
+# cores, because the main run's last corners leave most cores idle. Their reports are
+# printed after the main one's.
 signoff: $(GDS)
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/logs
+	@( status=0; for config in $(BLOCK_CONFIGS); do \
+	     signoff run -j 2 $$config > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; done; \
+	   exit $$status ) & blocks=$$!; \
+	 status=0; signoff run $(CONFIG) || status=1; \
+	 wait $$blocks || status=1; \
+	 for config in $(BLOCK_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	 exit $$status
 
 # long runs, recorded in doc/long_runs.md and not run in CI
 mismatch: $(GDS)

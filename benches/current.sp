@@ -3,10 +3,12 @@
 
 * The leaves are wired here as in vildualref_loops, each with its own 0 V
 * source in AVDD, so the bench can read every block's share.
-vdd AVDD 0 {vdd}
+* AVDD rises in the first microsecond, before EN, so that the operating point at 0 is
+* the one with every node at AVSS (Design failures, "Operating point with AVDD up and EN low")
+vdd AVDD 0 pwl(0 0 1u {vdd})
 ven ENS 0 pwl(0 0 1u 0 1.01u {vdd})
 ren ENS EN 1k
-vrange RANGES 0 pwl(0 0 120u 0 120.01u {vdd})
+vrange RANGES 0 pwl(0 0 150u 0 150.01u {vdd})
 rrange RANGES RANGE 1k
 
 vcontrol AVDD AVDD_CONTROL 0
@@ -22,7 +24,7 @@ xstr IOUT 0 SEL RNG RNGB vildualref_string
 xbuf AVDD_BUFFER 0 GATE SEL VREF VREF EN_O ENB HOLD vildualref_buffer
 xload VREF 0 cap_cmim w=81.6u l=81.6u
 
-.tran 20n 240u 0 1u
+.tran 20n 250u 0 1u
 
 * KLU as the linear solver: with Sparse, the default, the startup and ramp runs at the
 * slow corner and 105 C outlasted signoff's time limit (Design failures, "Start-up and
@@ -31,14 +33,14 @@ xload VREF 0 cap_cmim w=81.6u l=81.6u
 .control
 set num_threads=1
 run
-meas tran control_600 avg i(vcontrol) from=100u to=120u
-meas tran core_600 avg i(vcore) from=100u to=120u
-meas tran erramp_600 avg i(verramp) from=100u to=120u
-meas tran startup_600 avg i(vstartup) from=100u to=120u
-meas tran buffer_600 avg i(vbuffer) from=100u to=120u
-meas tran buffer_1000 avg i(vbuffer) from=220u to=240u
-meas tran total_600 avg i(vdd) from=100u to=120u
-meas tran total_1000 avg i(vdd) from=220u to=240u
+meas tran control_600 avg i(vcontrol) from=130u to=150u
+meas tran core_600 avg i(vcore) from=130u to=150u
+meas tran erramp_600 avg i(verramp) from=130u to=150u
+meas tran startup_600 avg i(vstartup) from=130u to=150u
+meas tran buffer_600 avg i(vbuffer) from=130u to=150u
+meas tran buffer_1000 avg i(vbuffer) from=230u to=250u
+meas tran total_600 avg i(vdd) from=130u to=150u
+meas tran total_1000 avg i(vdd) from=230u to=250u
 let idd_core_ua = core_600 * 1e6
 let idd_erramp_ua = erramp_600 * 1e6
 let idd_startup_ua = startup_600 * 1e6

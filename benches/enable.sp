@@ -1,7 +1,9 @@
 * enable: EN low from 150 us to 200 us, one copy of the IP in each range
 .include ../cells/vildualref.spice
 
-vdd AVDD 0 {vdd}
+* AVDD rises in the first microsecond, before EN, so that the operating point at 0 is
+* the one with every node at AVSS (Design failures, "Operating point with AVDD up and EN low")
+vdd AVDD 0 pwl(0 0 1u {vdd})
 ven ENS 0 pwl(0 0 1u 0 1.01u {vdd} 150u {vdd} 150.01u 0 200u 0 200.01u {vdd})
 ren ENS EN 1k
 

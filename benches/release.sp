@@ -1,7 +1,9 @@
 * release: VA - VB where the start-up kick lets go after EN rises, 600 mV range
 .include ../cells/vildualref.spice
 
-vdd AVDD 0 {vdd}
+* AVDD rises in the first microsecond, before EN, so that the operating point at 0 is
+* the one with every node at AVSS (Design failures, "Operating point with AVDD up and EN low")
+vdd AVDD 0 pwl(0 0 1u {vdd})
 ven ENS 0 pwl(0 0 1u 0 1.01u {vdd})
 ren ENS EN 1k
 vrange RANGES 0 0
@@ -23,9 +25,7 @@ run
 let split = v(xdut.xloops.VA) - v(xdut.xloops.xcore.VB)
 meas tran release when v(xdut.xloops.xstart.SENSE)=0.4 fall=last from=1u to=100u
 meas tran split_release find split at=$&release
-meas tran vref_end avg v(VREF) from=90u to=100u
 let release_va_vb_mv = split_release * 1e3
-let vref_end_mv = vref_end * 1e3
-print release_va_vb_mv vref_end_mv
+print release_va_vb_mv
 .endc
 .end

@@ -4,8 +4,12 @@
 * Each temperature is a run of its own, as in the vref testbench: EN rises at 1 us, the
 * 600 mV range is read from 140 to 150 us, RANGE rises at 150 us and the 1000 mV range is
 * read from 240 to 250 us. A DC temperature sweep does not serve (Design failures,
-* "Temperature sweep of the whole circuit does not converge").
-vdd AVDD 0 {vdd}
+* "Temperature sweep of the whole circuit does not converge"). The temperatures are 10 C
+* apart, because at 5 C this testbench, run at ten corners and supplies and again in the
+* model bench, took half of CI's simulation time.
+* AVDD rises in the first microsecond, before EN, so that the operating point at 0 is
+* the one with every node at AVSS (Design failures, "Operating point with AVDD up and EN low")
+vdd AVDD 0 pwl(0 0 1u {vdd})
 ven ENS 0 pwl(0 0 1u 0 1.01u {vdd})
 ren ENS EN 1k
 vrange RANGES 0 pwl(0 0 150u 0 150.01u {vdd})
@@ -25,15 +29,15 @@ save v(VREF) v(xdut.xloops.xcore.VB) v(xdut.xloops.xcore.VQ2)
 
 * results gather in the const plot, which every run's plot can reach
 setplot const
-let tc_temp = vector(30)
-let tc_vref_600 = vector(30)
-let tc_ptat_600 = vector(30)
-let tc_drift_600 = vector(30)
-let tc_vref_1000 = vector(30)
-let tc_ptat_1000 = vector(30)
-let tc_drift_1000 = vector(30)
+let tc_temp = vector(16)
+let tc_vref_600 = vector(16)
+let tc_ptat_600 = vector(16)
+let tc_drift_600 = vector(16)
+let tc_vref_1000 = vector(16)
+let tc_ptat_1000 = vector(16)
+let tc_drift_1000 = vector(16)
 let tc_index = 0
-foreach temperature -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105
+foreach temperature -40 -30 -20 -10 0 10 20 30 40 50 60 70 80 90 100 105
   option temp = $temperature
   tran 20n 250u 0 1u
   set tc_plot = $curplot

@@ -1,7 +1,9 @@
 * toggle: RANGE 0 to 1 at 150 us and back at 250 us
 .include ../cells/vildualref.spice
 
-vdd AVDD 0 {vdd}
+* AVDD rises in the first microsecond, before EN, so that the operating point at 0 is
+* the one with every node at AVSS (Design failures, "Operating point with AVDD up and EN low")
+vdd AVDD 0 pwl(0 0 1u {vdd})
 ven ENS 0 pwl(0 0 1u 0 1.01u {vdd})
 ren ENS EN 1k
 vrange RANGES 0 pwl(0 0 150u 0 150.01u {vdd} 250u {vdd} 250.01u 0)

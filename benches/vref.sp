@@ -1,15 +1,17 @@
 * vref: VREF and AVDD current in both ranges
 .include ../cells/vildualref.spice
 
-vdd AVDD 0 {vdd}
+* AVDD rises in the first microsecond, before EN, so that the operating point at 0 is
+* the one with every node at AVSS (Design failures, "Operating point with AVDD up and EN low")
+vdd AVDD 0 pwl(0 0 1u {vdd})
 ven ENS 0 pwl(0 0 1u 0 1.01u {vdd})
 ren ENS EN 1k
-vrange RANGES 0 pwl(0 0 120u 0 120.01u {vdd})
+vrange RANGES 0 pwl(0 0 150u 0 150.01u {vdd})
 rrange RANGES RANGE 1k
 xdut AVDD 0 EN RANGE VREF vildualref
 xload VREF 0 cap_cmim w=81.6u l=81.6u
 
-.tran 20n 240u 0 1u
+.tran 20n 250u 0 1u
 
 * KLU as the linear solver: with Sparse, the default, the startup and ramp runs at the
 * slow corner and 105 C outlasted signoff's time limit (Design failures, "Start-up and
@@ -18,10 +20,10 @@ xload VREF 0 cap_cmim w=81.6u l=81.6u
 .control
 set num_threads=1
 run
-meas tran vref_600 avg v(VREF) from=100u to=120u
-meas tran idd_600 avg i(vdd) from=100u to=120u
-meas tran vref_1000 avg v(VREF) from=220u to=240u
-meas tran idd_1000 avg i(vdd) from=220u to=240u
+meas tran vref_600 avg v(VREF) from=130u to=150u
+meas tran idd_600 avg i(vdd) from=130u to=150u
+meas tran vref_1000 avg v(VREF) from=230u to=250u
+meas tran idd_1000 avg i(vdd) from=230u to=250u
 let vref_600_mv = vref_600 * 1e3
 let vref_1000_mv = vref_1000 * 1e3
 let idd_600_ua = -idd_600 * 1e6

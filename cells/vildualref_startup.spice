@@ -16,7 +16,7 @@ xmw3 WMID WMID AVSS AVSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u 
 
 * release sense
 * The cascode holds the replica's collector near one diode drop.
-xmw4 SENSE AVDDW AVDD AVDD sg13_hv_pmos w=2u l=22u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.36 of the weak current, so the kick lets go 15 mV or more short of balance at 3.6 V and -40 C with the drawn SENSE wiring
+xmw4 SENSE AVDDW AVDD AVDD sg13_hv_pmos w=2u l=17u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.47 of the weak current, so the kick lets go 15 mV or more short of balance at 3.6 V and -40 C with the drawn SENSE wiring
 xmc SENSE WEAK QC AVSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeps VCE of the replica low
 xqr_1 QC VA AVSS AVSS npn13G2 $ one eighth of Q1
 xqr_2 QC VA AVSS AVSS npn13G2 $ one eighth of Q1

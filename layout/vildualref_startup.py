@@ -15,10 +15,11 @@ NMOS_TOP = 5.0
 TRACK_Y = 6.8
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
-# SENSE lies between two quiet tracks, away from GATE and WEAK, because every fF on
-# it delays the kick's release (about 0.04 mV of VA - VB a fF at ff and -40 C)
-TRACKS = ["STAGE1", "ENB", "WSW", "AVSS", "SENSE", "WMID", "HOLD", "UNREG", "TMR", "KOFF", "GATE", "WEAK", "EN",
-          "AVDDW"]
+# SENSE has an empty track on either side and quiet nets beyond, away from GATE and
+# WEAK, because every fF on it delays the kick's release (about 0.04 mV of VA - VB a
+# fF at ff and -40 C)
+TRACKS = ["STAGE1", "ENB", "WSW", "AVSS", "", "SENSE", " ", "WMID", "HOLD", "UNREG", "TMR", "KOFF", "GATE", "WEAK",
+          "EN", "AVDDW"]
 NTAP_LOW = 15.6
 PMOS_Y = 18.5
 NTAP_MID = 22.4
@@ -176,7 +177,7 @@ PMOS = [
     ("xmlp", 1, 1, "LATCHS", "SENSE", "KOFF"),
     ("dummy", 2, 8, "AVDD", "AVDD", "AVDD"),
     ("xmwd", 2, 8, "AVDD", "AVDDW", "AVDDW"),
-    ("xmw4", 2, 22, "AVDD", "AVDDW", "SENSE"),
+    ("xmw4", 2, 17, "AVDD", "AVDDW", "SENSE"),
     ("xmw5", 2, 8, "AVDD", "AVDDW", "WEAK"),
     ("dummy", 2, 8, "AVDD", "AVDD", "AVDD"),
 ]

@@ -344,3 +344,28 @@ still gave the start-up its old six ports. That configuration never ran in CI wh
 first one failed, so it went unseen. Both decks now have the ports of today's cells; a
 script run once over every deck and cell (not kept) found no other instance whose port
 count differs from its subcircuit's.
+
+## Operating point with AVDD up and EN low
+
+With every block drawn and extracted, the vref testbench's first operating point at the
+slow corner (AVDD at 2.4 V, EN low) failed: dynamic and true gmin stepping and source
+stepping gave up ("singular matrix: check node xdut.xloops.hold") and the transient
+operating point stopped with "timestep too small". The same run had passed with another
+length of the start-up's xmw4, and the blocks testbench had failed the same way at the
+1000 mV operating point once the string's tap was moved, so the solve was on an edge
+rather than wrong. Fix: in every testbench that starts disabled (vref, tc, toggle,
+enable, current, blocks and release), AVDD now rises from 0 V in the first microsecond,
+before EN. The operating point at 0 is then the one with every node at AVSS, which always
+solves.
+
+## Drawn SENSE wiring took the start-up's release split below 15 mV
+
+With the start-up drawn, enable_release_split at the fast corner and -40 C fell from
+16.1 mV to 13.7 mV. The first floorplan put xmw4 at the far end of the PMOS row from the
+SENSE devices of the NMOS row, so the SENSE track ran 155 um between GATE and WEAK and
+carried 59 fF (the release bench gave 0.04 mV less split for every fF added on SENSE).
+Fix: the SENSE devices of both rows now sit together at the right-hand end, the track has
+an empty track on either side, and SENSE carries 23 fF. That alone gave 15.1 mV, so xmw4
+went from 16 um to 17 um long, for 15.7 mV. A 22 um xmw4 gave 17.4 mV, but VREF at the slow
+corner was then still 100 mV short at 120 us after EN, because an early release leaves
+the core to climb alone; 17 um keeps the start-up at 89 us against its 100 us.
