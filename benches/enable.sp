@@ -19,10 +19,9 @@ vdd1000 AVDD AVDD1000 0
 xdut1000 AVDD1000 0 EN RANGE1000 VREF1000 vildualref
 xload1000 VREF1000 0 cap_cmim w=81.6u l=81.6u
 
-* Keep ngspice's default truncation-error tolerance and a 200 ns step here. The project's
-* tighter tolerance stalled the cold runs in an npn13G2 3 ns into the second rising edge of
-* EN, and a 1 us step stalled the tail_pulled_up fault 22 us after it.
-.options trtol=7
+* Keep a 200 ns step here. A 1 us step stalled the tail_pulled_up fault 22 us after the
+* second rising edge of EN, and a truncation-error tolerance of 1 stalled the cold runs in
+* an npn13G2 3 ns into that edge.
 .tran 10n 320u 0 200n
 
 * KLU as the linear solver: with Sparse, the default, the startup and ramp runs at the

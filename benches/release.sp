@@ -11,8 +11,7 @@ rrange RANGES RANGE 1k
 xdut AVDD 0 EN RANGE VREF vildualref
 xload VREF 0 cap_cmim w=81.6u l=81.6u
 
-* the enable bench's step and tolerance, which its cold runs needed
-.options trtol=7
+* the enable testbench's step, which its cold runs needed
 .tran 10n 100u 0 200n
 
 * KLU as the linear solver: with Sparse, the default, the startup and ramp runs at the

@@ -17,6 +17,12 @@ xload VREF 0 cap_cmim w=81.6u l=81.6u
 * slow corner and 105 C outlasted signoff's time limit (Design failures, "Start-up and
 * ramp runs at the slow corner and 105 C outlasted the time limit").
 .options klu
+
+* With the time step left to the truncation error, the npn13G2 model stopped 9 of 30
+* mismatch runs with "timestep too small" near the kick's release. A truncation-error
+* tolerance of 1 (7 by default) passed all of them. The other testbenches, which draw
+* no mismatch, keep 7 and run about a third faster.
+.options trtol=1
 .control
 set num_threads=1
 run

@@ -37,7 +37,7 @@ xrdeg_8 rdeg_7 AVSS AVSS rppd w=1u l=75u
 * current. This capacitor takes the same current out of the driver, so the
 * diode's current, and the legs', stay put. The driver's source follows DRIVE,
 * so the capacitor's current comes out of its drain.
-xcff AVDD DRVS cap_cmim w=14u l=14u $ 0.29 pF, a little over GATE's C_GS to cover IOUT's own junction
+xcff AVDD DRVS cap_cmim w=14u l=19.5u $ 0.41 pF, GATE's C_GS and the drawn wiring from GATE to nodes that do not follow AVDD
 
 * disable
 xmeg GATE EN AVDD AVDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 3.6 V gate, long L

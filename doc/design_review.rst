@@ -339,3 +339,82 @@ scratch deck (hand runs that are not kept).
      - risks line_settle at a crossing
      - None yet. The settling is set by the core loop's crossover (58 to 60 kHz).
      - Not a row corner. Open.
+
+Findings while drawing the blocks
+---------------------------------
+
+These came up while the five other blocks were drawn and the main configuration was
+switched to every block extracted. Figures are from ``signoff sim`` on the extracted
+blocks at the corner named, unless the row names another configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and what it gave
+   * - L1
+     - The drawn start-up put 59 fF of wiring on SENSE, and the kick let go closer to
+       balance: enable_release_split 13.74 mV at fast and -40 C, against 15 mV.
+     - fails a row
+     - SENSE's devices gathered at one end, an empty track either side (23 fF), and xmw4
+       lengthened from 16 um to 17 um. A 22 um xmw4 gave 17.4 mV but kept VREF 100 mV
+       short at 120 us after EN at slow, so it was not taken.
+     - enable bench at fast, every block extracted: 15.12 mV with the new floorplan and
+       16 um; release bench of vildualref_startup at fast: 15.69 mV with 17 um. The
+       start-up then reads 89.0 us at slow and -40 C (limit 100).
+   * - L2
+     - The 9.6 pF Miller MIM of the error amplifier, 80 um square, breaks the kit's
+       largest MIM per device (MIM.g, 5625 um2).
+     - DRC error
+     - Drawn and written as two 80 um by 40 um halves in parallel, which LVS merges.
+     - vildualref_erramp: DRC clean, LVS match.
+   * - L3
+     - Cutting the string into ten units adds sixteen contact heads of 35 Ohm, which
+       raised VREF by 0.28 % (1002.7 mV at tt).
+     - shifts VREF
+     - Units of 77.98 um instead of 78.2 um, so the ten units make the 202 kOhm of the two
+       resistors they replace. The tap ratio stays exactly 6 of 10 units.
+     - blocks bench: 599.92 / 999.87 mV at tt with the string extracted; tap_ratio
+       0.6000 at every corner.
+   * - L4
+     - The stability bench read the tails' VDSAT from device probes, which an extracted
+       block splits into fingers and renumbers, so the run stops.
+     - bench stops
+     - Replicas of the two tails in the testbench, their gate and drain voltages copied by
+       ideal sources, so they load no node of the circuit.
+     - stability bench on the extracted blocks (amp_tail_headroom and
+       buffer_tail_headroom rows).
+   * - L5
+     - With every block extracted, the vref bench's operating point with AVDD up and EN
+       low failed at slow ("singular matrix" at HOLD, then "timestep too small").
+     - bench stops
+     - AVDD rises from 0 V in the first microsecond of every testbench that starts
+       disabled, so the first operating point has every node at AVSS.
+     - vref bench at tt, slow and fast: 599.92 / 999.87, 602.58 / 1004.3 and 595.59 /
+       992.65 mV.
+   * - L6
+     - xml2 has five fingers and the tail's and GATE diode's rows have ten, so the
+       error amplifier's PMOS row can't be built of whole S D S units. One xml2 finger
+       sits at the row's end, and the dummy beyond it is shorted on STAGE2.
+     - matching
+     - None. The three devices' centroids are within 3 um. xml2 only sets the second
+       stage's bias, and the extra dummy puts tens of fF on STAGE2, which is in the
+       extraction that the stability rows use.
+     - pm_core and gm_core rows of vildualref_erramp.
+   * - L7
+     - The tail and GATE diode of the error amplifier are 10 um by 4 um fingers, while
+       the core's legs, which they copy in W/L, are 20 um by 8 um fingers.
+     - matching
+     - None. Drawing them in the legs' unit would put four times the gate area on GATE,
+       which the supply-edge repair is sized against. They match each other in one row.
+     - Not a row of its own. The core loop's rows cover the tail current.
+   * - L8
+     - The buffer's PBIAS row (23 fingers) and its bias NMOS (3 fingers) have odd counts,
+       so each ends in a finger shorted on one net (tail, NBIAS).
+     - minor
+     - None. LVS drops shorted dummies; the extra junction is in the extraction.
+     - buffer_offset rows of vildualref_buffer, and the main configuration's rows.

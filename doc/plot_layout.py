@@ -52,14 +52,15 @@ with tempfile.TemporaryDirectory() as folder:
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
+    view.set_config("no-stipple", "true")
     box = top.dbbox()
     view.zoom_box(box)
-    width = 1600
+    width = 1100
     height = int(width * box.height() / box.width())
     view.save_image(f"{folder}/blocks.png", width, height)
     picture = image.imread(f"{folder}/blocks.png")
 
-figure, axes = plt.subplots(figsize=(width / 200, height / 200 + 0.3), dpi=200)
+figure, axes = plt.subplots(figsize=(width / 150, height / 150 + 0.3), dpi=150)
 axes.imshow(picture, extent=(box.left, box.right, box.bottom, box.top))
 for block, x, y in names:
     axes.text(x, y + 2.0, block, fontsize=7, va="bottom")

@@ -365,5 +365,9 @@ for name, spans in trunk_spans.items():
     low, high = min(y for y, _ in spans), max(y for _, y in spans)
     rect("Metal3", x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
 
+# inner nets that testbenches probe, labelled so that they keep their names
+for name in ("tail", "PBIAS"):
+    label("Metal3", name, TRUNKS[name], min(y for y, _ in trunk_spans[name]) + 0.2)
+
 out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/vildualref_buffer.gds"
 drawing.write(out)

@@ -286,7 +286,7 @@ def side_column(drvs_y):
     rect("Metal2", 115.3, 108.0, 115.9, drvs_y + 0.6)
 
     # feed-forward MIM: bottom plate out to DRVS on the left, top plate down to AVDD
-    place(pcell("cmim", w="14u", l="14u"), CFF_X, CFF_Y)
+    place(pcell("cmim", w="14u", l="19.5u"), CFF_X, CFF_Y)
     stack = (115.3, drvs_y - 0.6, SIDE_TAP_X + 0.7, drvs_y + 0.6)
     via("Metal2", *stack, upper="Metal5")
     rect("Metal5", stack[0], stack[1], CFF_X + 0.2, stack[3])

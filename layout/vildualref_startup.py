@@ -154,6 +154,7 @@ def npn_pair(left, qc_start):
 
     # collectors to xmc's source, bases to VA at the bottom edge
     rect("Metal2", qc_start, NPN_Y + 1.03, centres[1] + 0.95, NPN_Y + 1.23)
+    label("Metal2", "QC", centres[0], NPN_Y + 1.13)
     rect("Metal2", centres[0] - 0.95, NPN_Y - 1.3, centres[1] + 0.95, NPN_Y - 1.04)
     for x in centres:
         cuts("Via1", x - 0.8, NPN_Y + 1.035, x + 0.8, NPN_Y + 1.225)
@@ -216,6 +217,7 @@ def pmos_row(right_end):
 
     # LATCHS between xmlc's drain and xmlp's source
     rect("Metal1", latchs[0] + 0.02, PMOS_Y, latchs[1] + 0.28, PMOS_Y + 1)
+    label("Metal1", "LATCHS", (latchs[0] + latchs[1]) / 2 + 0.15, PMOS_Y + 0.5)
 
     # one strap over the group's gates, its via under the middle device
     for device in group:
@@ -305,6 +307,10 @@ for net, xs in track_x.items():
     rect("Metal3", min(xs) - 0.3, low, max(xs) + 0.3, low + TRACK_WIDTH)
 for net in LEFT_PORTS:
     label("Metal3", net, EDGE_X + 0.1, track(net) + TRACK_WIDTH / 2)
+
+# inner nets that testbenches probe, labelled so that they keep their names
+for net in ("SENSE", "WMID", "UNREG", "TMR", "KOFF", "WEAK", "AVDDW", "WSW"):
+    label("Metal3", net, min(track_x[net]), track(net) + TRACK_WIDTH / 2)
 
 out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/vildualref_startup.gds"
 drawing.write(out)

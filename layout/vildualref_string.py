@@ -111,6 +111,7 @@ for net, x, unit_index, y in (("IOUT", NMOS_X - 1.5, upper[0], track["top"]["IOU
     cuts("Via2", x - 0.2, y + 0.06, x + 0.2, y + 0.44)
     cuts("Via2", x - 0.2, buses[net] + 0.06, x + 0.2, buses[net] + 0.44)
 label("Metal3", "IOUT", NMOS_X - 1.5, (track["top"]["IOUT"] + buses["IOUT"]) / 2)
+label("Metal3", "TAP600", NMOS_X - 2.5, (track["top"]["IOUT"] + buses["IOUT"]) / 2)
 
 # the PMOS pair's well on IOUT, tied at its right-hand side
 tie_x = pmos.right + 1.0

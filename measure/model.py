@@ -39,6 +39,17 @@ def same_grid(first, second, names):
         raise MeasureError(f"{names[0]} and {names[1]} are not on the same temperatures")
 
 
+def at_temperatures(temperatures, other, values, names):
+    """The values of a finer sweep at each of the given temperatures, which it must hold."""
+    picked = []
+    for temperature in temperatures:
+        index = min(range(len(other)), key=lambda k: abs(other[k] - temperature))
+        if abs(other[index] - temperature) > SPAN_TOLERANCE:
+            raise MeasureError(f"{names[1]} has no point at {temperature:g} C, where {names[0]} has one")
+        picked.append(values[index])
+    return picked
+
+
 def solve(matrix, vector):
     """Gaussian elimination with partial pivoting."""
     size = len(vector)
@@ -164,7 +175,7 @@ def error(folder):
             check_running(f"tc_{name}.dat", temperatures, ptat, "C")
             check_settled(f"tc_{name}.dat", temperatures, drift)
             model_temperatures, (model,) = sweep(folder, f"model_{name}.dat", ["vref"])
-            same_grid(temperatures, model_temperatures, (f"tc_{name}.dat", f"model_{name}.dat"))
+            model = at_temperatures(temperatures, model_temperatures, model, (f"tc_{name}.dat", f"model_{name}.dat"))
             worst, _ = worst_error(model, vref)
             figures.append((f"model_err_{name}_mv", worst * 1e3))
         except MeasureError as problem:

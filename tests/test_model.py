@@ -162,13 +162,22 @@ def test_truncated_transistor_sweep_fails(tmp_path, measure):
     assert "truncated" in error
 
 
-def test_model_on_other_temperatures_fails(tmp_path, measure):
+def test_model_missing_a_transistor_temperature_fails(tmp_path, measure):
     write_sweeps(tmp_path, "600", lambda t: 0.6, lambda t: 0.6)
     write_sweeps(tmp_path, "1000", lambda t: 1.0, lambda t: 1.0)
-    table(tmp_path, "model_600.dat", [("vref", lambda t: 0.6)], step=2.5)
+    table(tmp_path, "model_600.dat", [("vref", lambda t: 0.6)], step=7.25)
     status, _, _, error = measure("model", "error", tmp_path)
     assert status == 1
-    assert "not on the same temperatures" in error
+    assert "has no point at" in error
+
+
+def test_finer_model_sweep_is_read_at_the_transistor_temperatures(tmp_path, measure):
+    write_sweeps(tmp_path, "600", lambda t: 0.6, lambda t: 0.6)
+    write_sweeps(tmp_path, "1000", lambda t: 1.0, lambda t: 1.0)
+    table(tmp_path, "model_600.dat", [("vref", lambda t: 0.6 + (1e-3 if t % 5 else 0.0))], step=2.5)
+    status, figures, _, _ = measure("model", "error", tmp_path)
+    assert status == 0
+    assert figures["model_err_600_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_core_off_in_the_sweep_fails(tmp_path, measure):

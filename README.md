@@ -143,14 +143,31 @@ can't be cut, because the supply-edge repair depends on its current.
 | RANGE | input, AVDD level | low selects 600 mV, high selects 1000 mV |
 | VREF | output | buffered reference, for a load of 10 pF |
 
-## The drawn core
+## The drawn blocks
 
-vildualref_core (the npn array, R0, R1A and R1B, the mirror legs A, B and OUT, and the
-error amplifier's input pair with its NMOS load) is drawn by `layout/vildualref_core.py`
-with klayout.db and the kit's PCells, and `make layout` writes build/gds/vildualref_core.gds.
-The drawing is 291.0 um by 120.0 um, and signoff's area figure is 34928 um2.
+Every block is drawn by a short klayout.db script of its own in layout/, with the kit's
+PCells and the shapes, cuts, vias, ties and labels of one small module
+(layout/primitives.py). `make layout` writes build/gds/. Each block has a configuration of
+kind analog (signoff/vildualref_BLOCK.toml, with the corners of
+signoff/blocks.corners.toml) that requires zero DRC errors and an LVS match, and holds the
+block to a row of its own on a short testbench in which the other blocks are schematics.
+In signoff/vildualref.toml every block has its layout, so every testbench of the
+specification simulates the extracted blocks. The estimated wire loads of the top level
+stay on the nets between blocks until the blocks are joined in one drawing.
 
-![drawn core](doc/vildualref_core.png)
+![drawn blocks](doc/vildualref_blocks.png)
+
+| Block | Drawn (um) | Area (um2, signoff) | Matching | Row on the block alone (configuration) |
+|---|---|---|---|---|
+| core | 291.0 x 120.0 | 34928 | npn array, resistor row, mirror legs, input pair and NMOS load (below) | PTAT share of the core's output (vildualref_core) |
+| erramp | 132.1 x 128.9 | 17032 | second stage drawn as a copy of the core's NMOS load unit (two 15 um by 30 um fingers on one source strip, gates joined on top) in the same orientation, dummies at both ends; tail, GATE diode and second-stage load interleaved on one PMOS row of 10 um by 4 um fingers with end dummies; Miller MIM as two 80 um by 40 um halves; Rz and the driver's source resistor as straight rppd units (5 of 77 um, 8 of 75 um) | phase and gain margin of the core loop (vildualref_erramp) |
+| buffer | 124.5 x 61.1 | 7607 | input pair ABBABAAB in its own n-well on tail, dummies at both ends; mirror load dummy, A, B, dummy; one row of 23 equal 5 um by 2 um fingers on PBIAS for its bias, the tail, the output source and the precharge source; driver as 14 equal fingers with end dummies; 4 pF Miller MIM; Rz as four 34.25 um rppd units | systematic offset at both taps (vildualref_buffer) |
+| string | 25.1 x 99.9 | 2504 | ten 77.98 um rppd units, upper and lower parts interleaved 4 : 6 about the middle (DLULULLULULD), dummies at both ends; the two transmission gates above, the PMOS pair in one n-well on IOUT | tap ratio V(SEL) / V(IOUT) in each range (vildualref_string) |
+| startup | 203.3 x 28.9 | 5884 | every long device one straight gate of the schematic's length (xmw1 200 um); xmwd, xmw4 and xmw5 side by side between dummies; the two replica npn13G2 from the kit's cell side by side on the bottom edge; the SENSE devices of both rows together | VA - VB at the kick's release after EN (vildualref_startup) |
+| control | 14.6 x 13.5 | 197 | four inverters at the schematic's lengths, no matched pair | decode levels at 2.4 V (vildualref_control) |
+| all six | | 68150 | | |
+
+The core's groups:
 
 | Group | Matching |
 |---|---|
@@ -163,29 +180,24 @@ The drawing is 291.0 um by 120.0 um, and signoff's area figure is 34928 um2.
 Every MOS finger runs the same way, so a tilted implant shifts matched devices alike.
 GATE stays on the Metal1 strap that joins the mirror's gate heads, between the ends of the
 source and drain strips and the AVDD tie. In the extracted core, GATE has 519 fF to AVDD,
-9.1 to 9.3 fF to each leg's drain and 2.8 fF to AVSS.
-signoff's analog configuration (`signoff/vildualref_core.toml`) requires zero DRC errors and
-an LVS match, and holds the core alone to one row (the PTAT share of its output, on
-`benches/core.sp`, where the real error amplifier closes the loop). In
-`signoff/vildualref.toml` the core has its layout, so every bench simulates the extracted
-core. The estimated wire loads of the top level are kept only for the nets between blocks.
-The repetitive device lists of the core (144 npn13G2 and 66 resistor segments) follow the
-drawing one line per device.
+9.1 to 9.3 fF to each leg's drain and 2.8 fF to AVSS. The repetitive device lists of the
+core (144 npn13G2 and 66 resistor segments) and of the other blocks' resistor units follow
+the drawing one line per device.
 
 Two of the kit's rules are also measured by our own script, `make rules`
-(measure/rules.py, klayout.db), which CI runs on the drawn core. Its figures:
+(measure/rules.py, klayout.db), which CI runs on every drawn block. Its figures:
 
-| Rule | Limit | Drawn core |
-|---|---|---|
-| LU.b, farthest point of an N+ area outside a well from a substrate tie | at most 20 um | 9.71 um (200 areas) |
-| Space beside Metal1 wider than 0.3 um, run above 1 um | at least 0.22 um | 0.23 um |
-| Space beside Metal2 to Metal4 wider than 0.39 um, run above 1 um | at least 0.24 um | 0.24 um (Metal2), 1.0 um (Metal3), none within 2.4 um (Metal4) |
-| Space where width and run pass 10 um, Metal1 to Metal5 | at least 0.6 um | no such line is drawn |
-| Metal5, and TopMetal2 wider than 5 um over 50 um | 0.24 um, 5 um | not drawn |
+| Rule | Limit | core | erramp | buffer | string | startup | control |
+|---|---|---|---|---|---|---|---|
+| LU.b, farthest point of an N+ area outside a well from a substrate tie (um) | at most 20 | 9.71 | 9.71 | 5.62 | 7.32 | 3.92 | 3.0 |
+| Space beside Metal1 wider than 0.3 um, run above 1 um (um) | at least 0.22 | 0.23 | 0.7 | 0.48 | 0.8 | 0.98 | none within 2.2 |
+| Space beside Metal2 wider than 0.39 um, run above 1 um (um) | at least 0.24 | 0.24 | 0.3 | 0.3 | 0.4 | 0.255 | none within 2.4 |
+| Space beside Metal3 to Metal5 wider than 0.39 um, run above 1 um (um) | at least 0.24 | 1.0 | 1.0 | 0.6 | 0.4 | 1.0 | none drawn |
 
-The script found the Metal1 straps of the npn diodes 0.20 um from the 0.7 um emitter
-strip of each device, in a layout that had passed signoff's DRC run of the kit's deck.
-The straps were moved out to 0.23 um.
+No line of Metal1 to Metal5 is both wider and longer than 10 um beside another closer
+than 0.6 um, and TopMetal2 is not drawn. The script found the Metal1 straps of the core's
+npn diodes 0.20 um from the 0.7 um emitter strip of each device, in a layout that had
+passed signoff's DRC run of the kit's deck. The straps were moved out to 0.23 um.
 
 ## Running it
 
@@ -193,14 +205,15 @@ The whole circuit at typical, printing VREF and the AVDD current in both ranges:
 
     make typical
 
-The tests (pytest on the measurement code, then `signoff run` on each configuration in
-`signoff/`):
+The tests (pytest on the measurement code, the layouts, the rule script, the model, then
+`signoff run` on each configuration in `signoff/`, the blocks' own configurations one after
+another beside the main one):
 
     make test
 
 One bench at one corner while working: `make sim BENCH=psrr CORNER=slow`. `make model`
 compiles the Verilog-A model with OpenVAF into build/model/vildualref.osdi, and `make rules`
-measures the two kit rules on the drawn core.
+measures the two kit rules on every drawn block.
 
 The long runs are make targets that CI does not run, recorded in doc/long_runs.md:
 `make mismatch` (sigma of VREF with one device class drawn at a time), `make sigma300`
@@ -224,7 +237,7 @@ failed is on the pending list.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block, and the top level |
 | benches/ | ngspice testbenches of the whole circuit and of the core, and the model testbench; benches/block/ holds the block decks that the model testbench runs |
-| layout/ | the klayout.db script that draws the core |
+| layout/ | the klayout.db script of each block and the module of drawing primitives they share |
 | model/ | the Verilog-A model of VREF |
 | sweeps/ | signoff configurations of the long runs, outside CI |
 | measure/ | the Python measurement code run after the benches (box TC, settling, supply events, loop gain, the model's fit and error, the kit-rule script) |

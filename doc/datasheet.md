@@ -134,14 +134,20 @@ range, and the table gives both.
 
 ## Area
 
-The drawn core (the npn array, R0, R1A and R1B, the three mirror legs, and the error
-amplifier's input pair with its load) measures 291.0 um by 120.0 um, and signoff's area
-figure is 34928 um2. The other blocks (error amplifier second stage and compensation,
-start-up, string, buffer and control) are not drawn. Their devices take about 19400 um2
-(gate areas, MIM capacitors, and three times the drawn area of each resistor to allow for
-spacing), most of it in the two Miller capacitors (6400 um2 and 2916 um2). At twice that
-for wells, wiring and spacing, the whole IP would take about 0.073 mm2. This is an
-estimate from the device sizes and not a drawing.
+Every block is drawn. signoff's area figure of each is the box around its drawing.
+
+| Block | Drawn (um) | Area (um2) |
+|---|---|---|
+| core | 291.0 x 120.0 | 34928 |
+| erramp | 132.1 x 128.9 | 17032 |
+| buffer | 124.5 x 61.1 | 7607 |
+| startup | 203.3 x 28.9 | 5884 |
+| string | 25.1 x 99.9 | 2504 |
+| control | 14.6 x 13.5 | 197 |
+| all six | | 68150 (0.068 mm2) |
+
+The blocks are not yet joined in one drawing, so the IP's own outline, with its wiring
+between blocks and its supply ring, is larger than their sum.
 
 ## Curves
 
@@ -173,17 +179,17 @@ points (`make grid`):
 
 ![VREF against supply](curve_vref_supply.png)
 
-The drawn core:
+The drawn blocks, side by side at one scale:
 
-![drawn core](vildualref_core.png)
+![drawn blocks](vildualref_blocks.png)
 
 The curves are drawn by doc/plot_curves.py from the folders of the sign-off run and of
-`make grid`, and the core by doc/plot_layout.py from its GDS.
+`make grid`, and the blocks by doc/plot_layout.py from their GDS.
 
 ## Not run
 
-- No block outside the core is drawn, so the area of the IP is an estimate, and the
-  wiring between blocks is an estimated capacitance.
+- The blocks are drawn but not joined in one drawing, so the wiring between blocks is an
+  estimated capacitance and the IP has no outline of its own yet.
 - Noise was not simulated.
 - The crossings of process, supply and temperature ("Mismatch and long runs") ran on the schematic,
   not on the extracted core.

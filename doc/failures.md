@@ -369,3 +369,16 @@ an empty track on either side, and SENSE carries 23 fF. That alone gave 15.1 mV,
 went from 16 um to 17 um long, for 15.7 mV. A 22 um xmw4 gave 17.4 mV, but VREF at the slow
 corner was then still 100 mV short at 120 us after EN, because an early release leaves
 the core to climb alone; 17 um keeps the start-up at 89 us against its 100 us.
+
+## Miller MIM over the kit's largest device
+
+The first drawing of vildualref_erramp failed DRC with "MIM.g: Max. MIM area per MIM
+device (um2) = 5625.00": the 9.6 pF Miller capacitor was one 80 um square. It is now two
+80 um by 40 um devices in parallel, in the drawing and in the schematic, which LVS merges
+back into one.
+
+## Metal2 end of a via on the start-up's weak device
+
+The first drawing of vildualref_startup had one DRC error, M2.c1 (Metal2 end enclosure of
+Via1), where xmw1's gate line lands on the substrate tie. The Metal2 now runs 0.05 um past
+the via.
