@@ -418,3 +418,13 @@ blocks at the corner named, unless the row names another configuration.
      - minor
      - None. LVS drops shorted dummies; the extra junction is in the extraction.
      - buffer_offset rows of vildualref_buffer, and the main configuration's rows.
+   * - L9
+     - With every block extracted the line step grew to 2.95 % at tt and 3.35 % at fast
+       (limit 3 %), because the drawn wiring adds about 90 fF from GATE to nodes that do
+       not follow AVDD, which the feed-forward MIM did not cover.
+     - fails a row
+     - xcff from 14 um by 14 um to 14 um by 19.5 um (0.29 pF to 0.41 pF). An ideal
+       capacitor beside it gave the trend first: 2.25 %, 2.16 % and 3.05 % at tt for
+       80, 150 and 220 fF more.
+     - linestep bench, every block extracted: 2.00 / 1.81 % (tt), 2.30 / 2.13 % (slow),
+       2.15 / 1.97 % (fast), settling at most 8.0 us.

@@ -152,6 +152,49 @@ class Drawing:
         self.rect("Metal1", *box)
         return box
 
+    def mos_pieces(self, kind, x0, y0, width, length, pieces, gap, tie="AVSS", drop=2.8):
+        """Devices side by side, gap apart, one a piece. A piece lists the nets of its strips,
+        with a finger between each pair. Every strip gets 0.26 um of Metal1 over the
+        diffusion, and the tie net's strips run on down by drop. Returns the strips as
+        (x, net), each piece's left edge and the row's right edge."""
+        pitch = length + GAP
+        strips, starts, x = [], [], x0
+        for piece in pieces:
+            fingers = len(piece) - 1
+            self.place(self.pcell(kind, w=f"{width * fingers:g}u", l=f"{length:g}u", ng=fingers), x, y0)
+            starts.append(x)
+            strips += [(x + pitch * k, net) for k, net in enumerate(piece)]
+            x += pitch * fingers + STRIP + gap
+        for left, net in strips:
+            self.rect("Metal1", left + 0.02, y0 - drop if net == tie else y0, left + 0.28, y0 + width)
+        return strips, starts, x - gap
+
+    def tied_gate(self, x, y0, length):
+        """A bottom gate head on the finger right of strip x, contacted and tied to that strip."""
+        self.rect("GatPoly", x + 0.34, y0 - 1.1, x + 0.34 + length, y0 - 0.18)
+        self.cuts("Cont", x + 0.64, y0 - 0.95, x + 0.04 + length, y0 - 0.43)
+        self.rect("Metal1", x + 0.02, y0 - 1.0, x + length + GAP + 0.28, y0 - 0.38)
+
+    def joined_gates(self, first, last, top):
+        """One poly strap over the gates between strips first and last, contacted along its
+        length and taken up to Metal2."""
+        x1, x2 = first + 0.34, last - 0.04
+        self.rect("GatPoly", x1, top + 0.18, x2, top + 1.1)
+        self.cuts("Cont", x1 + 0.2, top + 0.5, x2 - 0.2, top + 0.9)
+        self.via("Metal1", first + 0.02, top + 0.45, last + 0.28, top + 0.95)
+
+    def pad_stub(self, x, pad_bottom, pad_top, y):
+        """Metal1 from a resistor unit's end pad to height y: from the top pad if y lies above
+        the unit, else from the bottom one."""
+        above = y > (pad_bottom + pad_top) / 2
+        self.rect("Metal1", x - 0.2, pad_top - 0.1 if above else pad_bottom + 0.1, x + 0.2, y)
+
+    def pad_to_track(self, x, pad_bottom, pad_top, y):
+        """A pad stub and a via onto a 0.5 um Metal2 track whose lower edge is at y."""
+        above = y > (pad_bottom + pad_top) / 2
+        self.pad_stub(x, pad_bottom, pad_top, y + 0.5 if above else y)
+        self.via("Metal1", x - 0.2, y, x + 0.2, y + 0.5)
+
     def write(self, path):
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
         self.layout.write(path)

@@ -179,12 +179,10 @@ def resistor_array():
         place(unit, centres[index] - 0.5, RES_Y)
 
     def stub(index, y):
-        x = centres[index]
-        rect("Metal1", x - 0.2, pad_top - 0.1 if y > RES_Y else pad_bottom + 0.1, x + 0.2, y)
+        drawing.pad_stub(centres[index], pad_bottom, pad_top, y)
 
     def to_track(index, y):
-        stub(index, y + 0.5 if y > RES_Y else y)
-        via("Metal1", centres[index] - 0.2, y, centres[index] + 0.2, y + 0.5)
+        drawing.pad_to_track(centres[index], pad_bottom, pad_top, y)
 
     # R1A and R1B as serpentines, links on Metal2 tracks
     for name in "AB":
@@ -235,21 +233,11 @@ def shared_tap(right):
 # same drain area, and no dummy shares a strip with a load.
 
 def load_row():
-    pitch, length, width = 30.38, 30.0, 15.0
+    length, width = 30.0, 15.0
     pieces = [["AVSS", "AVSS"], ["LOADG", "AVSS", "STAGE1"], ["STAGE1", "AVSS", "LOADG"], ["AVSS", "AVSS"]]
-    strips, dummies, x = [], [], LOAD_X
-    for piece in pieces:
-        place(pcell("nmosHV", w=f"{15 * (len(piece) - 1)}u", l="30u", ng=len(piece) - 1), x, LOAD_Y)
-        if piece == ["AVSS", "AVSS"]:
-            dummies.append(x)
-        strips += [(x + pitch * k, net) for k, net in enumerate(piece)]
-        x += pitch * (len(piece) - 1) + 0.3 + LOAD_GAP
-    right = x - LOAD_GAP
+    strips, starts, right = drawing.mos_pieces("nmosHV", LOAD_X, LOAD_Y, width, length, pieces, LOAD_GAP)
     rect("ThickGateOx", LOAD_X - 0.6, LOAD_Y - 1.3, right + 0.6, LOAD_Y + width + 1.4)
     for x, net in strips:
-        rect("Metal1", x + 0.02, LOAD_Y, x + 0.28, LOAD_Y + width)
-        if net == "AVSS":
-            rect("Metal1", x + 0.02, LOAD_Y - 2.8, x + 0.28, LOAD_Y)
         if net == "LOADG":
             rect("Metal1", x + 0.02, LOAD_Y + width, x + 0.28, LOAD_Y + width + 0.5)
         if net == "STAGE1":
@@ -258,17 +246,13 @@ def load_row():
     to_trunk("STAGE1", right, LOAD_Y + 7.0, LOAD_Y + 7.8)
 
     # dummy gates to their AVSS strips
-    for x in dummies:
-        rect("GatPoly", x + 0.34, LOAD_Y - 1.1, x + 0.34 + length, LOAD_Y - 0.18)
-        cuts("Cont", x + 0.64, LOAD_Y - 0.95, x + 0.04 + length, LOAD_Y - 0.43)
-        rect("Metal1", x + 0.02, LOAD_Y - 1.0, x + pitch + 0.28, LOAD_Y - 0.38)
+    for x, piece in zip(starts, pieces):
+        if piece == ["AVSS", "AVSS"]:
+            drawing.tied_gate(x, LOAD_Y, length)
 
     # load gates joined on top, to the LOADG strips
     loadg = [x for x, net in strips if net == "LOADG"]
-    x1, x2 = loadg[0] + 0.34, loadg[-1] - 0.04
-    rect("GatPoly", x1, LOAD_Y + width + 0.18, x2, LOAD_Y + width + 1.1)
-    cuts("Cont", x1 + 0.2, LOAD_Y + width + 0.5, x2 - 0.2, LOAD_Y + width + 0.9)
-    via("Metal1", loadg[0] + 0.02, LOAD_Y + width + 0.45, loadg[-1] + 0.28, LOAD_Y + width + 0.95)
+    drawing.joined_gates(loadg[0], loadg[-1], LOAD_Y + width)
     to_trunk("LOADG", loadg[0] + 0.02, LOAD_Y + width + 0.45, LOAD_Y + width + 0.95)
 
     tap("ptap1", RIGHT_X - 1.6, LOAD_Y + width + 2.0, right + 1.0 - RIGHT_X + 1.6, 0.78)

@@ -111,21 +111,11 @@ def pmos_row():
 # second stage: a copy of the core's NMOS load unit, dummy | xm2 | dummy
 
 def second_stage():
-    pitch, length, width = 30.38, 30.0, 15.0
+    length, width = 30.0, 15.0
     pieces = [["AVSS", "AVSS"], ["STAGE2", "AVSS", "STAGE2"], ["AVSS", "AVSS"]]
-    strips, dummies, x = [], [], NMOS_X
-    for piece in pieces:
-        place(pcell("nmosHV", w=f"{15 * (len(piece) - 1)}u", l="30u", ng=len(piece) - 1), x, NMOS_Y)
-        if piece == ["AVSS", "AVSS"]:
-            dummies.append(x)
-        strips += [(x + pitch * k, net) for k, net in enumerate(piece)]
-        x += pitch * (len(piece) - 1) + 0.3 + 0.6
-    right = x - 0.6
+    strips, starts, right = drawing.mos_pieces("nmosHV", NMOS_X, NMOS_Y, width, length, pieces, 0.6)
     rect("ThickGateOx", NMOS_X - 0.6, NMOS_Y - 1.3, right + 0.6, NMOS_Y + width + 1.4)
     for x, net in strips:
-        rect("Metal1", x + 0.02, NMOS_Y, x + 0.28, NMOS_Y + width)
-        if net == "AVSS":
-            rect("Metal1", x + 0.02, NMOS_Y - 2.8, x + 0.28, NMOS_Y)
         if net == "STAGE2":
             via("Metal1", x + 0.02, NMOS_Y + 7.0, x + 0.28, NMOS_Y + 7.8)
     # STAGE2 on Metal2 across the whole row, as STAGE1 is in the core
@@ -133,19 +123,15 @@ def second_stage():
     to_trunk("STAGE2", right, NMOS_Y + 7.0, NMOS_Y + 7.8)
 
     # dummy gates to their AVSS strips; the outer strips join the two ties
-    for x in dummies:
-        rect("GatPoly", x + 0.34, NMOS_Y - 1.1, x + 0.34 + length, NMOS_Y - 0.18)
-        cuts("Cont", x + 0.64, NMOS_Y - 0.95, x + 0.04 + length, NMOS_Y - 0.43)
-        rect("Metal1", x + 0.02, NMOS_Y - 1.0, x + pitch + 0.28, NMOS_Y - 0.38)
+    for x, piece in zip(starts, pieces):
+        if piece == ["AVSS", "AVSS"]:
+            drawing.tied_gate(x, NMOS_Y, length)
     for x in (strips[0][0], strips[-1][0]):
         rect("Metal1", x + 0.02, NMOS_TAP_LOW + 0.4, x + 0.28, NMOS_TAP_HIGH + 0.4)
 
     # gates joined on top and taken up to Metal2 for STAGE1
     drains = [x for x, net in strips if net == "STAGE2"]
-    x1, x2 = drains[0] + 0.34, drains[-1] - 0.04
-    rect("GatPoly", x1, NMOS_Y + width + 0.18, x2, NMOS_Y + width + 1.1)
-    cuts("Cont", x1 + 0.2, NMOS_Y + width + 0.5, x2 - 0.2, NMOS_Y + width + 0.9)
-    via("Metal1", drains[0] + 0.02, NMOS_Y + width + 0.45, drains[-1] + 0.28, NMOS_Y + width + 0.95)
+    drawing.joined_gates(drains[0], drains[-1], NMOS_Y + width)
 
     for y in (NMOS_TAP_LOW, NMOS_TAP_HIGH):
         tap("ptap1", NMOS_X - 1.0, y, right + 1.4 - NMOS_X, 0.78)

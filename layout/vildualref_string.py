@@ -31,13 +31,11 @@ OTHER = {"top": "bottom", "bottom": "top"}
 
 
 def stub(index, y):
-    x = centres[index]
-    rect("Metal1", x - 0.2, pad_top - 0.1 if y > RES_Y else pad_bottom + 0.1, x + 0.2, y)
+    drawing.pad_stub(centres[index], pad_bottom, pad_top, y)
 
 
 def to_track(index, y):
-    stub(index, y + 0.5 if y > RES_Y else y)
-    via("Metal1", centres[index] - 0.2, y, centres[index] + 0.2, y + 0.5)
+    drawing.pad_to_track(centres[index], pad_bottom, pad_top, y)
 
 
 def link(one, other, y):

@@ -382,3 +382,46 @@ back into one.
 The first drawing of vildualref_startup had one DRC error, M2.c1 (Metal2 end enclosure of
 Via1), where xmw1's gate line lands on the substrate tie. The Metal2 now runs 0.05 um past
 the via.
+
+## Line step with every block drawn
+
+The first clean-clone run with every block extracted (commit 1226038) missed line_step at
+tt and fast: 2.95 % and 3.35 % in the 600 mV range, against 1.66 % and 1.78 % with the
+core alone extracted. The supply-edge feed-forward MIM (xcff) takes out of the GATE
+driver the current that charges GATE's capacitance to nodes that do not follow AVDD. It
+was sized for the schematic, and the drawn blocks add about 90 fF of such wiring on GATE
+(26 fF to TAIL and 24 fF to STAGE2 along the error amplifier's PMOS row, 19 fF to KOFF and
+7 fF to WEAK in the start-up, and more to AVSS). An ideal capacitor added beside xcff in a
+scratch testbench gave 2.25 % (80 fF), 2.16 % (150 fF) and 3.05 % (220 fF) at tt. Fix: xcff
+is now 14 um by 19.5 um (0.41 pF, 0.12 pF more), which gave 2.00 %, 2.30 % and 2.15 % at
+tt, slow and fast. Moving GATE's trunk next to AVDD in the error amplifier changed its
+coupling by 2 fF only, so the trunks were left as drawn.
+
+## Schematic faults stopped acting once their blocks were drawn
+
+In the same run four planted faults were not caught. swapped_range_decode, tail_pulled_up
+and undegenerated_driver patched the schematics of blocks that the benches now simulate
+from their layouts, so the patch changed nothing that was simulated (and the last one no
+longer applied, since Rdeg had been split into units). unconnected_regulation_sense gave
+"no such vector sense": under a fault only labelled nets can be probed, and SENSE, inside
+the drawn start-up, had no label. Fix: each of the four is now a patch on the block's
+layout script with `make layout` as its build, and the inner nets that the benches probe
+(SENSE, WMID, UNREG, TMR, KOFF, WEAK, AVDDW, WSW, QC and LATCHS in the start-up, tail and
+PBIAS in the buffer, TAP600 in the string) are labelled. With the driver's source resistor
+wholly shorted the core loop's gain fell below 1 at 1 Hz and the loop could not be
+measured, so undegenerated_driver leaves two of the eight units.
+
+## Model and transistor sweeps on different temperatures
+
+The same run gave no model figure: the tc testbench had moved to 10 C steps and the
+model's sweep stayed at 5 C, and the measurement required one grid. The model is now read
+at each temperature of the transistor sweep, which its finer sweep must hold.
+
+## CI over its time
+
+That run took 43.6 minutes against 30: the specification's rows 1556 s and the faults
+965 s (the model fault alone, with its three model benches, 964 s). The transient
+testbenches ran at a truncation-error tolerance of 1, which only the sampled vref runs
+need; at 7 the tc testbench ran in 3.0 instead of 4.5 minutes at tt with the same figures
+(16.33 ppm/C). The tolerance of 1 now stays in the vref testbench alone, and the drawn
+blocks' own configurations run beside the main one.
