@@ -37,7 +37,9 @@ build/model/vildualref.osdi: model/vildualref.va
 	mkdir -p build/model
 	openvaf model/vildualref.va -o $@
 
-test: pytest layout rules model signoff
+# the blocks and the model first, then the tests, the rule script and the sign-off side by side
+test: $(GDS) build/model/vildualref.osdi
+	$(MAKE) --no-print-directory -j 3 -O pytest rules signoff
 
 pytest:
 	python3 -m pytest -q tests
@@ -45,7 +47,7 @@ pytest:
 # The drawn blocks' own configurations run one after another beside the main one, on two
 # cores, because the main run's last corners leave most cores idle. Their reports are
 # printed after the main one's.
-signoff: $(GDS)
+signoff: $(GDS) build/model/vildualref.osdi
 	@mkdir -p build/logs
 	@( status=0; for config in $(BLOCK_CONFIGS); do \
 	     signoff run -j 2 $$config > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; done; \

@@ -3,10 +3,14 @@
 .include cells.spice
 
 * The core's mirror and amplifier are ideal here: VB follows VA and Q1 gets the
-* current that R0 carries into Q2. The zero-current state is kept out by the nodeset.
+* current that R0 carries into Q2, never less than zero, as a PMOS mirror gives. With
+* 100 pA more into Q1 (7e-5 of its current) the loop has no zero-current state; the
+* nodeset alone left the slow corner there at -40 C, and a mirror that could sink let it
+* settle with VA below AVSS.
 eloop VB 0 VA 0 1
 vr0 VB R0TOP 0
-fcopy 0 VA vr0 1
+bcopy 0 VA i=max(i(vr0), 0)
+istart 0 VA 100p
 .nodeset v(VA)=0.7
 
 * R0, 4 units

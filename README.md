@@ -79,17 +79,18 @@ long runs" holds those of the earlier circuit. What is still open is listed in
 ## Supply events
 
 The start-up holds VREF at AVSS until the core regulates. It kicks GATE until a replica
-npn13G2 on VA carries half the weak current, and a latch then keeps the kick off once SENSE
-has stayed low for about 10 us. A timer (TMR, 0.73 pF charged from a copy of GATE's
+npn13G2 on VA carries a little under half the weak current, and a latch then keeps the
+kick off once SENSE has stayed low for about 10 us. A timer (TMR, 0.73 pF charged from a copy of GATE's
 current) restarts while the kick is on, while the core loop is out of regulation and while
 EN is low, and HOLD shorts VREF to AVSS until it has run out. The loop is out of regulation
 when UNREG, a scaled copy of the amplifier's second stage, sees STAGE1 fall well below its
 working level, as it does whenever the supply is too low for the GATE driver (below 1.8 to
 2.0 V, depending on the corner). So a slow ramp or a brown-out keeps VREF at AVSS until the
 core has settled, and the core's own overshoot never reaches VREF. On supply edges, a
-0.29 pF capacitor from AVDD to the GATE driver's source takes out of the driver the current
-that GATE's capacitance to AVSS, VA, VB and IOUT draws, so the mirror legs keep their
-current.
+0.41 pF capacitor from AVDD to the GATE driver's source takes out of the driver the current
+that GATE's capacitance to nodes that do not follow AVDD draws (AVSS, VA, VB, IOUT, and in
+the drawn blocks TAIL, STAGE2 and the start-up's KOFF and WEAK), so the mirror legs keep
+their current.
 
 Three testbenches and two of the older ones check VREF through supply events. Each holds
 one copy of the IP in each range, with EN tied to AVDD through 1 kOhm and 10 pF on VREF,
@@ -205,9 +206,9 @@ The whole circuit at typical, printing VREF and the AVDD current in both ranges:
 
     make typical
 
-The tests (pytest on the measurement code, the layouts, the rule script, the model, then
-`signoff run` on each configuration in `signoff/`, the blocks' own configurations one after
-another beside the main one):
+The tests (the layouts and the model are built first, then pytest on the measurement code,
+the rule script and `signoff run` on each configuration in `signoff/` run side by side; the
+blocks' own configurations run one after another beside the main one):
 
     make test
 

@@ -425,3 +425,15 @@ testbenches ran at a truncation-error tolerance of 1, which only the sampled vre
 need; at 7 the tc testbench ran in 3.0 instead of 4.5 minutes at tt with the same figures
 (16.33 ppm/C). The tolerance of 1 now stays in the vref testbench alone, and the drawn
 blocks' own configurations run beside the main one.
+
+## The npn block deck fell into its zero state again
+
+In the clean-clone run on commit 8c7d8ab the model rows gave no figure, because the
+npn_group block deck came out at the slow corner with no current at -40 C, although it
+had run in the same place a run earlier with a truncation-error tolerance of 1 in the
+configuration's options (a DC sweep, which that option should not touch). Its ideal loop
+had two wrong states: zero, which the nodeset on VA was meant to keep out, and, once
+1 pA or 1 nA more was fed into Q1, one with VA 3 mV or 0.45 V below AVSS, where the
+current copy into Q1 went negative. Fix: the copy is now clamped at zero, as a PMOS mirror is, and 100 pA more
+flows into Q1, so the only state left is the running one (1.44 uA at -40 C, run by hand
+on the deck that signoff wrote for the slow corner).
