@@ -428,3 +428,12 @@ blocks at the corner named, unless the row names another configuration.
        80, 150 and 220 fF more.
      - linestep bench, every block extracted: 2.00 / 1.81 % (tt), 2.30 / 2.13 % (slow),
        2.15 / 1.97 % (fast), settling at most 8.0 us.
+   * - L10
+     - With every block extracted, the highest VREF on the 1 ms ramp at slow and 105 C
+       rose from 620.6 mV to 627.3 mV (limit 630 mV). The hold lets go 765 us into the
+       ramp, with AVDD near 1.84 V, and VREF overshoots as it slews out of the hold. A run
+       with a 250 ns largest step instead of 100 ns read 628.4 mV.
+     - margin of a row
+     - None yet. The slew out of the hold is set by the buffer's tail, Miller MIM and Rz
+       (S9), which the drawn buffer loads more than its schematic did.
+     - ramp bench, every block extracted. Open.

@@ -6,10 +6,11 @@
 * current that R0 carries into Q2, never less than zero, as a PMOS mirror gives. With
 * 100 pA more into Q1 (7e-5 of its current) the loop has no zero-current state; the
 * nodeset alone left the slow corner there at -40 C, and a mirror that could sink let it
-* settle with VA below AVSS.
+* settle with VA below AVSS. The copy is rounded off within 1 nA of zero, because a
+* sharp max() stalled the typical corner's sweep.
 eloop VB 0 VA 0 1
 vr0 VB R0TOP 0
-bcopy 0 VA i=max(i(vr0), 0)
+bcopy 0 VA i=(i(vr0) + sqrt(i(vr0) * i(vr0) + 1e-18)) / 2
 istart 0 VA 100p
 .nodeset v(VA)=0.7
 

@@ -28,18 +28,20 @@ thick-oxide sg13_hv device.
 
 ## Results
 
-Every figure below is from the clean-clone run of `.ci/run` on commit 1172666 (`signoff run
+Every figure below is from the clean-clone run of `.ci/run` on commit CICOMMIT (`signoff run
 signoff/vildualref.toml`, SIGNOFF PASS for the specification's rows), read from the
-folder it writes, build/signoff/vildualref/spec (table.md and values.csv). The core is
-simulated from its extracted layout and the other blocks from their schematics, which are
-not drawn. The corners are tt (3.0 V, 27 C), slow (ss MOS, wcs passives and HBT, 2.4 V,
--40 C) and fast (ff MOS, bcs, 3.6 V, 105 C); rows with an `at` key run at more supplies or
-temperatures at each corner, and each cell gives the worst of them. The AVDD current at
-slow and fast is read from the vref runs of the same folder; its row is held at tt only.
-Rows marked "project" are the project's own and not the specification's.
+folder it writes, build/signoff/vildualref/spec (table.md and values.csv). Every block is
+simulated from its extracted layout. The column "tt, core alone" repeats the typical
+figures of the clean-clone run on commit 1172666, in which only the core was extracted and
+the other blocks were schematics. The corners are tt (3.0 V, 27 C), slow (ss MOS, wcs
+passives and HBT, 2.4 V, -40 C) and fast (ff MOS, bcs, 3.6 V, 105 C); rows with an `at`
+key run at more supplies or temperatures at each corner, and each cell gives the worst of
+them. The AVDD current at slow and fast is read from the vref runs of the same folder; its
+row is held at tt only. Rows marked "project" are the project's own and not the
+specification's.
 
-| Figure | Limit | tt | slow | fast |
-|---|---|---|---|---|
+| Figure | Limit | tt, core alone | tt | slow | fast |
+|---|---|---|---|---|---|
 | VREF, 600 mV range (mV) | 594 to 606 at tt, 582 to 618 elsewhere | 599.87 | 602.57 | 595.52 |
 | VREF, 1000 mV range (mV) | 990 to 1010 at tt, 970 to 1030 elsewhere | 999.90 | 1004.39 | 992.64 |
 | AVDD current, 600 / 1000 mV (uA) | at most 64 at tt | 39.60 / 38.93 | 36.36 / 35.87 | 44.61 / 42.35 |

@@ -40,34 +40,33 @@ driven from any AVDD-level logic.
 
 ## Electrical characteristics
 
-Every figure is from transistors in ngspice, with the core simulated from its extracted
-layout and the other blocks from their schematics (they are not drawn). The figures come
-from the clean-clone run of `.ci/run` on commit 1172666 (`signoff run
-signoff/vildualref.toml`), from the folder it writes (build/signoff/vildualref/spec),
+Every figure is from transistors in ngspice, with every block simulated from its extracted
+layout. The figures come from the clean-clone run of `.ci/run` on commit CICOMMIT (`signoff
+run signoff/vildualref.toml`), from the folder it writes (build/signoff/vildualref/spec),
 unless the source column names another run. The corners are tt (3.0 V, 27 C), slow (ss
 MOS, wcs passives and HBT, 2.4 V, -40 C) and fast (ff MOS, bcs, 3.6 V, 105 C). The worst
 column gives the corner that is closest to the limit.
 
 | Parameter | Conditions | Limit | tt | Worst | Source |
 |---|---|---|---|---|---|
-| VREF, 600 mV range | 3.0 V, 27 C | 594 to 606 mV | 599.87 mV |  | extracted core |
-| VREF, 1000 mV range | 3.0 V, 27 C | 990 to 1010 mV | 999.90 mV |  | extracted core |
-| VREF, 600 mV range | every corner | 582 to 618 mV | 599.87 mV | 595.52 mV (fast) | extracted core |
-| VREF, 1000 mV range | every corner | 970 to 1030 mV | 999.90 mV | 992.64 mV (fast) | extracted core |
-| Sigma of VREF, 600 / 1000 mV | 3.0 V, 27 C, 30 fixed-seed samples | at most 9 / 15 mV | 4.41 / 7.21 mV |  | extracted core |
-| Box-method TC, 600 mV range | -40 to 105 C, at 2.4, 3.0 and 3.6 V | at most 80 ppm/C | 15.40 ppm/C | 22.96 ppm/C (fast, 3.6 V) | extracted core |
-| Box-method TC, 1000 mV range | -40 to 105 C, at 2.4, 3.0 and 3.6 V | at most 80 ppm/C | 15.50 ppm/C | 23.09 ppm/C (fast, 3.6 V) | extracted core |
-| PSRR at 10 kHz, 600 / 1000 mV | 10 pF load | at least 40 dB | 59.8 / 55.5 dB | 56.4 / 52.1 dB (fast) | extracted core |
-| PSRR at 1 kHz (stretch), 600 / 1000 mV | 10 pF load | at least 55 dB | 77.6 / 73.2 dB | 59.3 / 54.9 dB (fast) | extracted core |
-| Start-up to 1 % of final, 600 mV range | AVDD 0 to 2.4 V in 10 us, -40 and 105 C | at most 100 us after the ramp | 63.15 us | 82.43 us (slow, -40 C) | extracted core |
-| Start-up to 1 % of final, 1000 mV range | as above | at most 100 us | 64.15 us | 83.37 us (slow, -40 C) | extracted core |
-| Range toggle to 0.1 %, 600 to 1000 mV | 10 pF load | at most 20 us | 1.82 us | 2.14 us (slow) | extracted core |
-| Range toggle to 0.1 %, 1000 to 600 mV | 10 pF load | at most 20 us | 2.29 us | 2.61 us (slow) | extracted core |
-| Phase margin, core loop |  | at least 45 deg | 81.8 deg | 76.9 deg (fast) | extracted core |
-| Phase margin, buffer, 600 / 1000 mV | 10 pF load | at least 45 deg | 79.0 / 77.3 deg | 73.2 / 72.6 deg (slow) | extracted core |
-| AVDD current, 600 / 1000 mV | 3.0 V, 27 C | at most 64 uA | 39.60 / 38.93 uA |  | extracted core |
-| Model against transistors, 600 mV range | -40 to 105 C, every corner | at most 2 mV | 0.021 mV | 0.023 mV (slow) | model and extracted core |
-| Model against transistors, 1000 mV range | -40 to 105 C, every corner | at most 2 mV | 0.036 mV | 0.038 mV (slow) | model and extracted core |
+| VREF, 600 mV range | 3.0 V, 27 C | 594 to 606 mV | 599.87 mV |  | extracted blocks |
+| VREF, 1000 mV range | 3.0 V, 27 C | 990 to 1010 mV | 999.90 mV |  | extracted blocks |
+| VREF, 600 mV range | every corner | 582 to 618 mV | 599.87 mV | 595.52 mV (fast) | extracted blocks |
+| VREF, 1000 mV range | every corner | 970 to 1030 mV | 999.90 mV | 992.64 mV (fast) | extracted blocks |
+| Sigma of VREF, 600 / 1000 mV | 3.0 V, 27 C, 30 fixed-seed samples | at most 9 / 15 mV | 4.41 / 7.21 mV |  | extracted blocks |
+| Box-method TC, 600 mV range | -40 to 105 C, at 2.4, 3.0 and 3.6 V | at most 80 ppm/C | 15.40 ppm/C | 22.96 ppm/C (fast, 3.6 V) | extracted blocks |
+| Box-method TC, 1000 mV range | -40 to 105 C, at 2.4, 3.0 and 3.6 V | at most 80 ppm/C | 15.50 ppm/C | 23.09 ppm/C (fast, 3.6 V) | extracted blocks |
+| PSRR at 10 kHz, 600 / 1000 mV | 10 pF load | at least 40 dB | 59.8 / 55.5 dB | 56.4 / 52.1 dB (fast) | extracted blocks |
+| PSRR at 1 kHz (stretch), 600 / 1000 mV | 10 pF load | at least 55 dB | 77.6 / 73.2 dB | 59.3 / 54.9 dB (fast) | extracted blocks |
+| Start-up to 1 % of final, 600 mV range | AVDD 0 to 2.4 V in 10 us, -40 and 105 C | at most 100 us after the ramp | 63.15 us | 82.43 us (slow, -40 C) | extracted blocks |
+| Start-up to 1 % of final, 1000 mV range | as above | at most 100 us | 64.15 us | 83.37 us (slow, -40 C) | extracted blocks |
+| Range toggle to 0.1 %, 600 to 1000 mV | 10 pF load | at most 20 us | 1.82 us | 2.14 us (slow) | extracted blocks |
+| Range toggle to 0.1 %, 1000 to 600 mV | 10 pF load | at most 20 us | 2.29 us | 2.61 us (slow) | extracted blocks |
+| Phase margin, core loop |  | at least 45 deg | 81.8 deg | 76.9 deg (fast) | extracted blocks |
+| Phase margin, buffer, 600 / 1000 mV | 10 pF load | at least 45 deg | 79.0 / 77.3 deg | 73.2 / 72.6 deg (slow) | extracted blocks |
+| AVDD current, 600 / 1000 mV | 3.0 V, 27 C | at most 64 uA | 39.60 / 38.93 uA |  | extracted blocks |
+| Model against transistors, 600 mV range | -40 to 105 C, every corner | at most 2 mV | 0.021 mV | 0.023 mV (slow) | model and extracted blocks |
+| Model against transistors, 1000 mV range | -40 to 105 C, every corner | at most 2 mV | 0.036 mV | 0.038 mV (slow) | model and extracted blocks |
 
 The tt column of the TC rows is the worst of the three supplies at tt. The start-up
 testbench ramps AVDD to 2.4 V at every corner. The project also holds figures of its own
@@ -119,7 +118,8 @@ The line regulation comes from the model fitted at tt. `make grid` runs it over 
 2.4 V to 3.6 V in 0.1 V steps at -40 C to 105 C, both ranges, and checks it against the
 transistors (extracted core) at three points of that grid. The figures below are from
 `python3 benches/model_grid.py` on the model bench's tt folder of the clean-clone sign-off
-run named above.
+run on commit 1172666, in which only the core was extracted. It was not run again with
+every block extracted.
 
 | Figure | 600 mV range | 1000 mV range |
 |---|---|---|

@@ -434,6 +434,9 @@ had run in the same place a run earlier with a truncation-error tolerance of 1 i
 configuration's options (a DC sweep, which that option should not touch). Its ideal loop
 had two wrong states: zero, which the nodeset on VA was meant to keep out, and, once
 1 pA or 1 nA more was fed into Q1, one with VA 3 mV or 0.45 V below AVSS, where the
-current copy into Q1 went negative. Fix: the copy is now clamped at zero, as a PMOS mirror is, and 100 pA more
-flows into Q1, so the only state left is the running one (1.44 uA at -40 C, run by hand
-on the deck that signoff wrote for the slow corner).
+current copy into Q1 went negative. Fix: the copy is now clamped at zero, as a PMOS
+mirror is, and 100 pA more flows into Q1, so the only state left is the running one. A
+sharp clamp, max(), stalled the typical corner's sweep in the next clean-clone run (one
+ngspice run still busy after 13 minutes), so the clamp is rounded off within 1 nA of
+zero. Run by hand on the decks that signoff wrote, each corner then took 3 to 9 s
+(1.44 uA at -40 C at the slow corner), and the model bench gave its figures at all three.
