@@ -45,12 +45,12 @@ pytest:
 	python3 -m pytest -q tests
 
 # The drawn blocks' own configurations run one after another beside the main one, on two
-# cores, because the main run's last corners leave most cores idle. Their reports are
-# printed after the main one's.
+# cores and at a lower priority, so that they take the cores that the main run's faults
+# leave idle rather than slow its rows. Their reports are printed after the main one's.
 signoff: $(GDS) build/model/vildualref.osdi
 	@mkdir -p build/logs
 	@( status=0; for config in $(BLOCK_CONFIGS); do \
-	     signoff run -j 2 $$config > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; done; \
+	     nice -n 10 signoff run -j 2 $$config > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; done; \
 	   exit $$status ) & blocks=$$!; \
 	 status=0; signoff run $(CONFIG) || status=1; \
 	 wait $$blocks || status=1; \

@@ -16,7 +16,9 @@ rrange1000 AVDD RANGE1000 1k
 xdut1000 AVDD 0 EN RANGE1000 VREF1000 vildualref
 xload1000 VREF1000 0 cap_cmim w=81.6u l=81.6u
 
-.tran 20n 701u 0 100n
+* The largest step is 250 ns, four points on each 1 us edge; at 100 ns the slow corner's
+* figures were the same and the run took 40 % longer.
+.tran 20n 701u 0 250n
 
 * KLU as the linear solver: with Sparse, the default, the startup and ramp runs at the
 * slow corner and 105 C outlasted signoff's time limit (Design failures, "Start-up and

@@ -13,7 +13,9 @@ rrange1000 AVDD RANGE1000 1k
 xdut1000 AVDD 0 EN RANGE1000 VREF1000 vildualref
 xload1000 VREF1000 0 cap_cmim w=81.6u l=81.6u
 
-.tran 20n 1.2m 0 100n
+* The largest step is 250 ns. At 100 ns the run took twice as long, and the highest VREF
+* at slow and 105 C read 627.3 mV instead of 628.4 mV.
+.tran 20n 1.2m 0 250n
 
 * KLU as the linear solver: with Sparse, the default, the startup and ramp runs at the
 * slow corner and 105 C outlasted signoff's time limit (Design failures, "Start-up and
