@@ -364,8 +364,9 @@ blocks at the corner named, unless the row names another configuration.
        lengthened from 16 um to 17 um. A 22 um xmw4 gave 17.4 mV but kept VREF 100 mV
        short at 120 us after EN at slow, so it was not taken.
      - enable bench at fast, every block extracted: 15.12 mV with the new floorplan and
-       16 um; release bench of vildualref_startup at fast: 15.69 mV with 17 um. The
-       start-up then reads 89.0 us at slow and -40 C (limit 100).
+       16 um; release bench of vildualref_startup at fast: 15.69 mV with 17 um. In the
+       clean-clone run on commit 07ec281, enable_release_split reads 15.7 mV at fast and
+       -40 C, and the start-up 89.0 us at slow and -40 C (limit 100).
    * - L2
      - The 9.6 pF Miller MIM of the error amplifier, 80 um square, breaks the kit's
        largest MIM per device (MIM.g, 5625 um2).
@@ -427,12 +428,13 @@ blocks at the corner named, unless the row names another configuration.
        capacitor beside it gave the trend first: 2.25 %, 2.16 % and 3.05 % at tt for
        80, 150 and 220 fF more.
      - linestep bench, every block extracted: 2.00 / 1.81 % (tt), 2.30 / 2.13 % (slow),
-       2.15 / 1.97 % (fast), settling at most 8.0 us.
+       2.15 / 1.97 % (fast), settling at most 8.0 us; 2.27 % at most in the clean-clone
+       run on commit 07ec281.
    * - L10
      - With every block extracted, the highest VREF on the 1 ms ramp at slow and 105 C
-       rose from 620.6 mV to 627.3 mV (limit 630 mV). The hold lets go 765 us into the
-       ramp, with AVDD near 1.84 V, and VREF overshoots as it slews out of the hold. A run
-       with a 250 ns largest step instead of 100 ns read 628.4 mV.
+       rose from 620.6 mV to 628.4 mV (limit 630 mV; 627.3 mV with a 100 ns largest step
+       instead of 250 ns). The hold lets go 765 us into the ramp, with AVDD near 1.84 V,
+       and VREF overshoots as it slews out of the hold.
      - margin of a row
      - None yet. The slew out of the hold is set by the buffer's tail, Miller MIM and Rz
        (S9), which the drawn buffer loads more than its schematic did.

@@ -28,7 +28,7 @@ thick-oxide sg13_hv device.
 
 ## Results
 
-Every figure below is from the clean-clone run of `.ci/run` on commit CICOMMIT (`signoff run
+Every figure below is from the clean-clone run of `.ci/run` on commit 07ec281 (`signoff run
 signoff/vildualref.toml`, SIGNOFF PASS for the specification's rows), read from the
 folder it writes, build/signoff/vildualref/spec (table.md and values.csv). Every block is
 simulated from its extracted layout. The column "tt, core alone" repeats the typical
@@ -42,41 +42,47 @@ specification's.
 
 | Figure | Limit | tt, core alone | tt | slow | fast |
 |---|---|---|---|---|---|
-| VREF, 600 mV range (mV) | 594 to 606 at tt, 582 to 618 elsewhere | 599.87 | 602.57 | 595.52 |
-| VREF, 1000 mV range (mV) | 990 to 1010 at tt, 970 to 1030 elsewhere | 999.90 | 1004.39 | 992.64 |
-| AVDD current, 600 / 1000 mV (uA) | at most 64 at tt | 39.60 / 38.93 | 36.36 / 35.87 | 44.61 / 42.35 |
-| AVDD current with EN low, 600 / 1000 mV (nA) | at most 1000 (project) | 0.0434 / 0.0434 | 0.00665 / 0.00652 | 9.04 / 9.04 |
-| Sigma of VREF, 600 / 1000 mV, 30 samples (mV) | at most 9 / 15 | 4.41 / 7.21 |  |  |
-| Box TC, worst of 2.4, 3.0 and 3.6 V, 600 / 1000 mV (ppm/C) | at most 80 | 15.40 / 15.50 | 10.35 / 10.28 | 22.96 / 23.09 |
-| PSRR at 10 kHz, 600 / 1000 mV (dB) | at least 40 | 59.8 / 55.5 | 57.4 / 53.1 | 56.4 / 52.1 |
-| PSRR at 1 kHz, 600 / 1000 mV (dB, stretch) | at least 55 | 77.6 / 73.2 | 73.1 / 68.7 | 59.3 / 54.9 |
-| Start-up to 1 %, worst of -40 and 105 C, 600 / 1000 mV (us) | at most 100 | 63.2 / 64.2 | 82.4 / 83.4 | 48.9 / 49.8 |
-| Range toggle to 0.1 %, up / down (us) | at most 20 | 1.82 / 2.29 | 2.14 / 2.61 | 1.37 / 1.97 |
-| Phase margin, core loop (deg) | at least 45 | 81.8 | 86.2 | 76.9 |
-| Gain margin, core loop (dB) | at least 10 (project) | 12.8 | 12.3 | 12.6 |
-| Phase margin, buffer at 600 / 1000 mV (deg) | at least 45 | 79.0 / 77.3 | 73.2 / 72.6 | 78.2 / 76.1 |
-| Highest VREF in start-up, 600 / 1000 mV (mV) | at most 630 / 1050 (project) | 599.6 / 1000.6 | 603.0 / 1005.2 | 597.8 / 1001.3 |
-| Lowest start-up node (V) | at least -0.3 (project) | -0.009 | -0.012 | -0.006 |
-| Line step, 600 / 1000 mV (% of nominal) | at most 3 (project) | 1.66 / 1.52 | 1.64 / 1.48 | 1.78 / 1.64 |
-| Line step settling to 0.1 %, 600 / 1000 mV (us) | at most 10 (project) | 6.8 / 6.8 | 7.4 / 7.4 | 6.2 / 6.2 |
-| Highest VREF on a 1 ms ramp, 600 / 1000 mV (mV) | at most 630 / 1050 (project) | 605.4 / 1001.1 | 620.6 / 1018.9 | 606.6 / 1001.5 |
-| Settling after a 1 ms ramp, 600 / 1000 mV (us) | at most 100 (project) | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
-| Highest VREF after a brown-out, 600 / 1000 mV (mV) | at most 630 / 1050 (project) | 599.9 / 999.9 | 602.6 / 1004.4 | 598.4 / 997.4 |
-| Recovery after a brown-out to 1 %, 600 / 1000 mV (us) | at most 100 (project) | 48.9 / 49.8 | 61.5 / 62.4 | 50.3 / 51.2 |
-| Droop after half the final VREF, 600 / 1000 mV (%) | at most 2 (project) | 0.39 / 0.56 | 0.13 / 0.29 | 0.85 / 0.95 |
-| VA - VB at the kick's release after EN, 600 / 1000 mV (mV) | at least 15 (project) | 20.9 / 20.9 | 23.8 / 23.8 | 16.1 / 16.2 |
-| Model against transistors, -40 to 105 C, 600 / 1000 mV (mV) | at most 2 | 0.021 / 0.036 | 0.023 / 0.038 | 0.017 / 0.028 |
+| VREF, 600 mV range (mV) | 594 to 606 at tt, 582 to 618 elsewhere | 599.87 | 599.92 | 602.58 | 595.59 |
+| VREF, 1000 mV range (mV) | 990 to 1010 at tt, 970 to 1030 elsewhere | 999.90 | 999.87 | 1004.29 | 992.65 |
+| AVDD current, 600 / 1000 mV (uA) | at most 64 at tt | 39.60 / 38.93 | 39.02 / 38.93 | 35.94 / 35.87 | 43.39 / 42.34 |
+| AVDD current with EN low, 600 / 1000 mV (nA) | at most 1000 (project) | 0.0434 / 0.0434 | 0.089 / 0.088 | 0.052 / 0.051 | 6.467 / 6.465 |
+| Sigma of VREF, 600 / 1000 mV, 30 samples (mV) | at most 9 / 15 | 4.41 / 7.21 | 4.82 / 7.84 |  |  |
+| Box TC, worst of 2.4, 3.0 and 3.6 V, 600 / 1000 mV (ppm/C) | at most 80 | 15.40 / 15.50 | 17.77 / 17.78 | 8.76 / 8.76 | 26.08 / 26.08 |
+| PSRR at 10 kHz, 600 / 1000 mV (dB) | at least 40 | 59.8 / 55.5 | 59.8 / 55.5 | 57.4 / 53.1 | 56.5 / 52.2 |
+| PSRR at 1 kHz, 600 / 1000 mV (dB, stretch) | at least 55 | 77.6 / 73.2 | 77.6 / 73.2 | 73.1 / 68.7 | 59.3 / 54.9 |
+| Start-up to 1 %, worst of -40 and 105 C, 600 / 1000 mV (us) | at most 100 | 63.2 / 64.2 | 67.9 / 68.9 | 89.0 / 90.3 | 52.2 / 53.1 |
+| Range toggle to 0.1 %, up / down (us) | at most 20 | 1.82 / 2.29 | 1.88 / 2.30 | 2.10 / 2.61 | 1.46 / 1.96 |
+| Phase margin, core loop (deg) | at least 45 | 81.8 | 81.7 | 86.3 | 76.7 |
+| Gain margin, core loop (dB) | at least 10 (project) | 12.8 | 12.3 | 11.5 | 12.4 |
+| Phase margin, buffer at 600 / 1000 mV (deg) | at least 45 | 79.0 / 77.3 | 78.6 / 76.9 | 72.3 / 71.7 | 78.1 / 76.1 |
+| Highest VREF in start-up, 600 / 1000 mV (mV) | at most 630 / 1050 (project) | 599.6 / 1000.6 | 600.6 / 1000.9 | 602.8 / 1004.8 | 600.5 / 1001.1 |
+| Lowest start-up node, 600 / 1000 mV (V) | at least -0.3 (project) | -0.009 (either) | -0.003 / -0.003 | -0.003 / -0.003 | -0.003 / -0.003 |
+| Line step, 600 / 1000 mV (% of nominal) | at most 3 (project) | 1.66 / 1.52 | 2.01 / 1.82 | 2.27 / 2.08 | 2.18 / 1.99 |
+| Line step settling to 0.1 %, 600 / 1000 mV (us) | at most 10 (project) | 6.8 / 6.8 | 7.2 / 7.2 | 8.0 / 8.0 | 6.4 / 6.4 |
+| Highest VREF on a 1 ms ramp, 600 / 1000 mV (mV) | at most 630 / 1050 (project) | 605.4 / 1001.1 | 619.4 / 1003.9 | 628.4 / 1012.6 | 616.7 / 1002.3 |
+| Settling after a 1 ms ramp, 600 / 1000 mV (us) | at most 100 (project) | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
+| Highest VREF after a brown-out, 600 / 1000 mV (mV) | at most 630 / 1050 (project) | 599.9 / 999.9 | 600.0 / 1000.5 | 602.6 / 1004.3 | 604.6 / 998.8 |
+| Recovery after a brown-out to 1 %, 600 / 1000 mV (us) | at most 100 (project) | 48.9 / 49.8 | 50.5 / 51.6 | 67.4 / 68.6 | 50.5 / 51.2 |
+| Droop after half the final VREF, 600 / 1000 mV (%) | at most 2 (project) | 0.39 / 0.56 | 0.63 / 0.52 | 0.45 / 0.32 | 1.00 / 0.86 |
+| VA - VB at the kick's release after EN, 600 / 1000 mV (mV) | at least 15 (project) | 20.9 / 20.9 | 20.2 / 20.2 | 23.1 / 23.1 | 15.7 / 15.7 |
+| Model against transistors, -40 to 105 C, 600 / 1000 mV (mV) | at most 2 | 0.021 / 0.036 | 0.018 / 0.032 | 0.020 / 0.035 | 0.014 / 0.025 |
 
 The stretch row PSRR at 1 kHz is missed at fast in the 1000 mV range (54.9 dB against
-55 dB); stretch rows gate nothing. The stretch TC at typical (at most 30 ppm/C) reads 15.40
-and 15.50 ppm/C, the worst of the three supplies at tt. The sigma figures are 0.73 % and
-0.72 % of nominal. The start-up figures are larger than before the supply-event repairs
-(82.4 us at slow and -40 C, against 31.6 us), because VREF is now held at AVSS until the
-hold timer has run out after the core regulates. Settling after the 1 ms ramp reads 0 us
-at every corner because VREF is already within 1 % of its final level when the ramp
-ends. No schematic-only run and no 300-sample run was made of this version; "Mismatch and
-long runs" holds those of the earlier circuit. What is still open is listed in
-`signoff/pending`.
+55 dB); stretch rows gate nothing. The stretch TC at typical (at most 30 ppm/C) reads 16.33
+ppm/C in both ranges at tt. The sigma figures are 0.80 % and 0.78 % of nominal. The tc
+testbench now steps 10 C instead of 5 C, so the TC columns are not a like-for-like
+comparison. Settling after the 1 ms ramp reads 0 us at every corner because VREF is
+already within 1 % of its final level when the ramp ends.
+
+Drawing the other blocks moved three rows most. The line step grew with the drawn wiring
+on GATE until the feed-forward MIM was resized (Design failures, "Line step with every
+block drawn"). The start-up is 7 us slower at slow and -40 C, with the drawn start-up's
+wiring and with xmw4 now 17 um long, which keeps the kick's release split above 15 mV
+(15.7 mV at fast and -40 C). The highest VREF on the 1 ms ramp at slow
+and 105 C rose to 628.4 mV against 630 mV, which is the row with the least margin now
+(Design review, row L10). No schematic-only run and no 300-sample run was made of this
+version; "Mismatch and long runs" holds those of the earlier circuit. What is still open
+is listed in `signoff/pending`.
 
 ## Supply events
 
@@ -125,16 +131,17 @@ in the results section:
 | vildualref_core | 14.92 | legs A, B and OUT, 4.8 uA each |
 | vildualref_erramp | 12.95 | tail 4.8, second stage 2.4, GATE diode 5.1 |
 | vildualref_buffer | 10.85 (600 mV), 10.84 (1000 mV) | output source 7.6, tail 1.6, own bias 1.6 |
-| vildualref_startup | 0.86 | weak reference, replica, copies for the latch, timer and regulation sense, and the HOLD inverter while TMR is still rising (see below) |
+| vildualref_startup | 0.29 | weak reference, replica, and the copies for the latch, timer and regulation sense |
 | vildualref_control | under 0.001 | leakage |
-| Total | 39.59 (600 mV), 38.93 (1000 mV) | limit 64 |
+| Total | 39.02 (600 mV), 38.93 (1000 mV) | limit 64 |
 
 The figures are from the current testbench (`signoff sim signoff/vildualref.toml current
---corner tt --samples 0`), which wires the leaves as the top level does with a 0 V source
-in each block's supply. The 600 mV figures are taken 100 to 120 us after EN rises, while
-TMR is still climbing through the HOLD inverter's weak PMOS, which then passes about
-0.5 uA; the 1000 mV figures, 220 to 240 us after EN, are the settled ones. The GATE diode
-can't be cut, because the supply-edge repair depends on its current.
+--corner tt --samples 0`, every block extracted), which wires the leaves as the top level
+does with a 0 V source in each block's supply. They are taken 130 to 150 us after EN rises
+in the 600 mV range and 230 to 250 us in the 1000 mV range, once the hold timer has run
+out. Earlier, read at 100 to 120 us, the start-up still drew 0.86 uA, because TMR was then
+climbing through the HOLD inverter's weak PMOS. The GATE diode can't be cut, because the
+supply-edge repair depends on its current.
 
 ## Pins
 
@@ -163,12 +170,27 @@ stay on the nets between blocks until the blocks are joined in one drawing.
 | Block | Drawn (um) | Area (um2, signoff) | Matching | Row on the block alone (configuration) |
 |---|---|---|---|---|
 | core | 291.0 x 120.0 | 34928 | npn array, resistor row, mirror legs, input pair and NMOS load (below) | PTAT share of the core's output (vildualref_core) |
-| erramp | 132.1 x 128.9 | 17032 | second stage drawn as a copy of the core's NMOS load unit (two 15 um by 30 um fingers on one source strip, gates joined on top) in the same orientation, dummies at both ends; tail, GATE diode and second-stage load interleaved on one PMOS row of 10 um by 4 um fingers with end dummies; Miller MIM as two 80 um by 40 um halves; Rz and the driver's source resistor as straight rppd units (5 of 77 um, 8 of 75 um) | phase and gain margin of the core loop (vildualref_erramp) |
+| erramp | 132.1 x 132.2 | 17468 | second stage drawn as a copy of the core's NMOS load unit (two 15 um by 30 um fingers on one source strip, gates joined on top) in the same orientation, dummies at both ends; tail, GATE diode and second-stage load interleaved on one PMOS row of 10 um by 4 um fingers with end dummies; Miller MIM as two 80 um by 40 um halves; Rz and the driver's source resistor as straight rppd units (5 of 77 um, 8 of 75 um) | phase and gain margin of the core loop (vildualref_erramp) |
 | buffer | 124.5 x 61.1 | 7607 | input pair ABBABAAB in its own n-well on tail, dummies at both ends; mirror load dummy, A, B, dummy; one row of 23 equal 5 um by 2 um fingers on PBIAS for its bias, the tail, the output source and the precharge source; driver as 14 equal fingers with end dummies; 4 pF Miller MIM; Rz as four 34.25 um rppd units | systematic offset at both taps (vildualref_buffer) |
 | string | 25.1 x 99.9 | 2504 | ten 77.98 um rppd units, upper and lower parts interleaved 4 : 6 about the middle (DLULULLULULD), dummies at both ends; the two transmission gates above, the PMOS pair in one n-well on IOUT | tap ratio V(SEL) / V(IOUT) in each range (vildualref_string) |
 | startup | 203.3 x 28.9 | 5884 | every long device one straight gate of the schematic's length (xmw1 200 um); xmwd, xmw4 and xmw5 side by side between dummies; the two replica npn13G2 from the kit's cell side by side on the bottom edge; the SENSE devices of both rows together | VA - VB at the kick's release after EN (vildualref_startup) |
 | control | 14.6 x 13.5 | 197 | four inverters at the schematic's lengths, no matched pair | decode levels at 2.4 V (vildualref_control) |
-| all six | | 68150 | | |
+| all six | | 68587 | | |
+
+Each block's own row, from the same clean-clone run (build/signoff/vildualref_BLOCK/spec),
+with the other blocks as schematics:
+
+| Block | Row | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| core | PTAT share of the core's output (V(IOUT) - V(VB)) / (kT/q) | 15.95 to 17.05 | 16.463 | 16.275 | 16.669 |
+| erramp | Phase margin, core loop (deg) | at least 45 | 81.7 | 86.3 | 76.7 |
+| erramp | Gain margin, core loop (dB) | at least 10 | 12.4 | 11.6 | 12.5 |
+| buffer | Systematic offset, 600 mV range (uV) | -1500 to 1500 | 2.44 | 2.70 | 2.46 |
+| buffer | Systematic offset, 1000 mV range (uV) | -1500 to 1500 | 0.72 | 1.27 | 0.33 |
+| string | V(SEL) / V(IOUT), 600 mV range | 0.599 to 0.601 | 0.60000 | 0.60000 | 0.60000 |
+| string | V(SEL) / V(IOUT), 1000 mV range | 0.999 to 1.001 | 1.00000 | 1.00000 | 1.00000 |
+| startup | VA - VB at the kick's release after EN, worst of -40 and 105 C (mV) | at least 15 | 20.2 | 23.1 | 15.7 |
+| control | Sum of the four outputs' distances from their rails, worst state, at 2.4 V (uV) | at most 10000 | 0.019 | 0.013 | 0.450 |
 
 The core's groups:
 
@@ -201,6 +223,23 @@ No line of Metal1 to Metal5 is both wider and longer than 10 um beside another c
 than 0.6 um, and TopMetal2 is not drawn. The script found the Metal1 straps of the core's
 npn diodes 0.20 um from the 0.7 um emitter strip of each device, in a layout that had
 passed signoff's DRC run of the kit's deck. The straps were moved out to 0.23 um.
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project; the
+layouts are drawn again there and one row is run. Every one is now a patch on a block's
+layout script, because every block is simulated from its layout.
+
+| Fault | Patch | Row that catches it (configuration) |
+|---|---|---|
+| swapped_amplifier_inputs | core: the input pair's gates strapped the wrong way round | vref_600 (vildualref) |
+| seven_q2_groups | core: one Q2 group drawn as dummies, so N = 7 against the model's 8 | model_600 (vildualref) |
+| open_q2_group | core: one Q2 group's emitters left unconnected | ptat_share (vildualref_core) |
+| swapped_range_decode | control: RNG and RNGB labelled on each other's inverter | vref_600 (vildualref) |
+| tail_pulled_up | erramp: the EN pull-up's drain on TAIL instead of GATE | idd_disabled_600 (vildualref) |
+| undegenerated_driver | erramp: DRVS taken two Rdeg units above AVSS instead of eight | pm_core (vildualref) |
+| unconnected_regulation_sense | startup: the timer restart's gate on AVSS instead of UNREG | brownout_peak_600 (vildualref) |
+| tap_one_unit_low | string: one upper unit drawn as a lower one, tap ratio 0.7 | tap_ratio (vildualref_string) |
 
 ## Running it
 
@@ -239,11 +278,11 @@ failed is on the pending list.
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block, and the top level |
-| benches/ | ngspice testbenches of the whole circuit and of the core, and the model testbench; benches/block/ holds the block decks that the model testbench runs |
+| benches/ | ngspice testbenches of the whole circuit, of the core and of each drawn block's own row, and the model testbench; benches/block/ holds the block decks that the model testbench runs |
 | layout/ | the klayout.db script of each block and the module of drawing primitives they share |
 | model/ | the Verilog-A model of VREF |
 | sweeps/ | signoff configurations of the long runs, outside CI |
 | measure/ | the Python measurement code run after the benches (box TC, settling, supply events, loop gain, the model's fit and error, the kit-rule script) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the main sign-off configuration with the locked limits, one configuration for each drawn block with their shared corners, and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet, the design review table, the record of design failures, the long runs, and the plots with the scripts that draw them |

@@ -423,8 +423,16 @@ That run took 43.6 minutes against 30: the specification's rows 1556 s and the f
 965 s (the model fault alone, with its three model benches, 964 s). The transient
 testbenches ran at a truncation-error tolerance of 1, which only the sampled vref runs
 need; at 7 the tc testbench ran in 3.0 instead of 4.5 minutes at tt with the same figures
-(16.33 ppm/C). The tolerance of 1 now stays in the vref testbench alone, and the drawn
-blocks' own configurations run beside the main one.
+(16.33 ppm/C). The tolerance of 1 now stays in the vref testbench alone, the drawn blocks'
+own configurations run beside the main one, and make test runs pytest, the rule script
+and the sign-off side by side. The run on commit 5025e03 then took 32.6 minutes (the
+rows 1298 s, the faults 644 s). The ramp testbench was the largest remaining share (six
+runs of 285 s); at a 250 ns largest step instead of 100 ns it ran twice as fast, and its
+closest row read 628.4 mV instead of 627.3 mV at slow and 105 C, so the finer step was not
+hiding a peak. The brownout testbench went to 250 ns as well (same figures at slow), the
+supply-event testbenches are listed early, and the blocks' configurations run at a lower
+priority. The clean-clone run on commit 07ec281 then took 27.3 minutes (the rows
+992 s, the faults 636 s).
 
 ## The npn block deck fell into its zero state again
 
