@@ -361,8 +361,8 @@ blocks at the corner named, unless the row names another configuration.
        balance: enable_release_split 13.74 mV at fast and -40 C, against 15 mV.
      - fails a row
      - SENSE's devices gathered at one end, an empty track either side (23 fF), and xmw4
-       lengthened from 16 um to 17 um. A 22 um xmw4 gave 17.4 mV but kept VREF 100 mV
-       short at 120 us after EN at slow, so it was not taken.
+       lengthened from 16 um to 17 um. A 22 um xmw4 gave 17.4 mV, but VREF at slow then
+       averaged 268 mV from 100 to 120 us after EN, so it was not taken.
      - enable bench at fast, every block extracted: 15.12 mV with the new floorplan and
        16 um; release bench of vildualref_startup at fast: 15.69 mV with 17 um. In the
        clean-clone run on commit 07ec281, enable_release_split reads 15.7 mV at fast and

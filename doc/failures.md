@@ -367,8 +367,9 @@ carried 59 fF (the release bench gave 0.04 mV less split for every fF added on S
 Fix: the SENSE devices of both rows now sit together at the right-hand end, the track has
 an empty track on either side, and SENSE carries 23 fF. That alone gave 15.1 mV, so xmw4
 went from 16 um to 17 um long, for 15.7 mV. A 22 um xmw4 gave 17.4 mV, but VREF at the slow
-corner was then still 100 mV short at 120 us after EN, because an early release leaves
-the core to climb alone; 17 um keeps the start-up at 89 us against its 100 us.
+corner then averaged only 268 mV from 100 to 120 us after EN (602 mV settled), because an
+early release leaves the core to climb alone; 17 um keeps the start-up at 89 us against
+its 100 us.
 
 ## Miller MIM over the kit's largest device
 
