@@ -433,7 +433,9 @@ closest row read 628.4 mV instead of 627.3 mV at slow and 105 C, so the finer st
 hiding a peak. The brownout testbench went to 250 ns as well (same figures at slow), the
 supply-event testbenches are listed early, and the blocks' configurations run at a lower
 priority. The clean-clone run on commit 07ec281 then took 27.3 minutes (the rows
-992 s, the faults 636 s).
+992 s, the faults 636 s), and a second one on cf54d77, with the same code, 29.9 minutes
+(the rows 1060 s, the faults 725 s). The margin to 30 minutes is small and varies from
+run to run; the model fault's three model benches are the longest part of the faults.
 
 ## The npn block deck fell into its zero state again
 
