@@ -451,3 +451,28 @@ sharp clamp, max(), stalled the typical corner's sweep in the next clean-clone r
 ngspice run still busy after 13 minutes), so the clamp is rounded off within 1 nA of
 zero. Run by hand on the decks that signoff wrote, each corner then took 3 to 9 s
 (1.44 uA at -40 C at the slow corner), and the model bench gave its figures at all three.
+
+## String units raised VREF
+
+The string, first drawn as ten 78.2 um units in place of its two resistors, gave 1002.7 mV
+in the 1000 mV range at tt on the blocks testbench (999.9 mV before), because each unit
+adds two 35 Ohm contact heads and ten units carry sixteen more than two resistors did.
+Fix: the units are 77.98 um, so the ten make the same 202 kOhm; the testbench then gave
+999.87 mV. The tap ratio is six units in ten either way.
+
+## Tail headroom probes on extracted blocks
+
+The stability testbench read the tails' VDSAT from device probes (@n.xrange600.xamp.xmt...),
+which stop the run once the error amplifier and the buffer are extracted, because their
+devices are split into fingers and renumbered. Fix: replicas of the two tails in the
+testbench, with their gate and drain voltages copied by ideal sources, so they load no
+node of the circuit.
+
+## Operating points of the blocks testbench
+
+The first blocks testbench took its figures from three operating points (each range and
+disabled). With the string's tap fault, the 1000 mV operating point at the slow corner
+failed, so the fault gave no value there; a 1 TOhm shunt on every node left the
+fault-free slow run still solving after 8 minutes, and nodesets put the 600 mV point in
+the zero state. Fix: the testbench is a transient, like the vref testbench, and reads
+each state once it has settled.
